@@ -1,0 +1,76 @@
+Sonzero start-up calibration, whole circuit with cal_ctrl in d_cosim, one mismatch sample
+
+* one mismatch draw of the kit's devices per run (the row's seed)
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+
+vsup vdd 0 {vdd}
+iref vdd iref 5u
+
+* bridge of the bench, balanced until the step at 340 us (1 mV open-circuit)
+vbridge top 0 0.6
+rsig_top top mid 10k
+rsig_bottom mid 0 10k
+rref_top top ref 10k
+rref_bottom ref 0 10k
+vin mid sig pwl(0 0 340u 0 341u 1m)
+
+* 100 kHz clock with rising edges at 5 us + n 10 us, reset over three of them
+* cal_en rises 0.5 us after the edge at 55 us, the slow case for the synchroniser
+vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+vrst rst_src 0 pwl(0 0 32u 0 32.005u {vdd})
+vcal cal_src 0 pwl(0 0 55.5u 0 55.505u {vdd} 70u {vdd} 70.005u 0)
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+rcal cal_src cal_en 1k
+
+xdut vdd 0 iref sig ref out clk rst_n cal_en done sat sonzero
+xsampler out 0 cap_cmim w=36.51u l=36.51u
+cdone done 0 10f
+csat sat 0 10f
+
+.tran 50n 390u
+
+.control
+save v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
+run
+let supply = v(vdd)[0]
+let half = supply/2
+let code = (v(xdut.trim0) + 2*v(xdut.trim1) + 4*v(xdut.trim2) + 8*v(xdut.trim3) + 16*v(xdut.trim4) + 32*v(xdut.trim5))/supply
+
+* code and offset before the search
+meas tran code_before find code at=54u
+meas tran error_before find par('v(out) - v(ref)') at=54u
+
+* timing
+meas tran enable_at when v(cal_en)=half rise=1
+meas tran done_at when v(done)=half rise=1
+let cal_time_us = 1e6*(done_at - enable_at)
+
+* the comparator must be at a rail whenever the logic samples it
+let unresolved = 0
+let strobe = 1
+while strobe <= 6
+  meas tran sample_at when v(xdut.cmp_clk)=half fall=$&strobe
+  meas tran decision find v(xdut.cmp) at=sample_at
+  if decision > 0.1*supply & decision < 0.9*supply
+    let unresolved = unresolved + 1
+  end
+  let strobe = strobe + 1
+end
+if unresolved > 0
+  echo "Error: the comparator was unresolved at a sampling edge"
+end
+
+* after the search, then the gain to a 1 mV bridge step in the same run
+meas tran code_after find code at=330u
+meas tran sat_after find v(sat) at=330u
+meas tran error_after find par('v(out) - v(ref)') at=330u
+meas tran error_step find par('v(out) - v(ref)') at=388u
+let gain = (error_step - error_after)/1m
+let step_gain_db = 20*log10(gain)
+let offset_before_mv = 1000*abs(error_before)/gain
+let offset_mv = 1000*abs(error_after)/gain
+print code_before code_after sat_after unresolved cal_time_us step_gain_db offset_before_mv offset_mv
+.endc
+.end

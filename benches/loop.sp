@@ -1,0 +1,56 @@
+Sonzero OTA loop gain in unity feedback, unbroken double-injection probe
+
+vsup vdd 0 {vdd}
+iref vdd iref 5u
+xbias iref vbp vdd 0 bias
+
+* trim DAC at mid code loads the first stage as in the product
+xdac vbp 0 0 0 0 0 vdd trim_a trim_b vdd 0 trim_dac
+
+* 0.3 V common mode behind the bridge's 5 kOhm
+vcm cm 0 0.3
+rsrc cm inp 5k
+xota inp inn out vbp trim_a trim_b vdd 0 ota_core
+
+* probe: series voltage source out -> inn and shunt current source at out
+vprobe inn out dc 0 ac 0
+iprobe 0 out dc 0 ac 0
+
+* 2 pF sampler
+xsampler out 0 cap_cmim w=36.51u l=36.51u
+
+.control
+op
+let gm1_us = 1e6*@n.xota.xm2.nsg13_lv_pmos[gm]
+let gm6_us = 1e6*@n.xota.xm6.nsg13_lv_nmos[gm]
+let rz_gm6 = @n.xota.xm6.nsg13_lv_nmos[gm]/@n.xota.xmz.nsg13_lv_nmos[gds]
+let gm3 = @n.xota.xm3.nsg13_lv_nmos[gm]
+let rd = v(xota.sy)/@n.xota.xm3.nsg13_lv_nmos[ids]
+let cy = @n.xota.xm3.nsg13_lv_nmos[cgg] + @n.xota.xm4.nsg13_lv_nmos[cgg] + @n.xota.xm3.nsg13_lv_nmos[cjd] + @n.xota.xm1.nsg13_lv_pmos[cjd] + @n.xota.xm1.nsg13_lv_pmos[cgdol]
+let doublet_mhz = 1e-6/(2*pi*(1/gm3 + rd)*cy)
+let out_v = v(out)
+print gm1_us gm6_us rz_gm6 doublet_mhz out_v
+
+* voltage injection
+alter vprobe acmag = 1
+ac dec 40 10 1g
+let tv = -v(out)/v(inn)
+
+* current injection
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 40 10 1g
+let ib = -i(vprobe)
+let ti = (1 - ib)/ib
+let tv2 = ac1.tv
+let loop = (tv2*ti - 1)/(tv2 + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac ugf when loop_db=0
+meas ac phase_at_ugf find loop_deg at=ugf
+meas ac dc_gain_db find loop_db at=10
+let phase_margin_deg = 180 + phase_at_ugf
+let unity_gain_mhz = ugf/1e6
+print phase_margin_deg unity_gain_mhz
+.endc
+.end

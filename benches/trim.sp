@@ -1,0 +1,77 @@
+Sonzero trim DAC reach through the OTA in unity feedback, all 64 codes
+
+vsup vdd 0 {vdd}
+iref vdd iref 5u
+xbias iref vbp vdd 0 bias
+
+* code bits from the kit's buffers, as the logic drives them
+vb0 d0 0 0
+vb1 d1 0 0
+vb2 d2 0 0
+vb3 d3 0 0
+vb4 d4 0 0
+vb5 d5 0 0
+xbuf0 b0 d0 vdd 0 sg13g2_buf_1
+xbuf1 b1 d1 vdd 0 sg13g2_buf_1
+xbuf2 b2 d2 vdd 0 sg13g2_buf_1
+xbuf3 b3 d3 vdd 0 sg13g2_buf_1
+xbuf4 b4 d4 vdd 0 sg13g2_buf_1
+xbuf5 b5 d5 vdd 0 sg13g2_buf_1
+xdac vbp b0 b1 b2 b3 b4 b5 trim_a trim_b vdd 0 trim_dac
+
+* unity feedback at 0.3 V, so out reads the input-referred offset directly
+vcm cm 0 0.3
+rsrc cm inp 5k
+xota inp out out vbp trim_a trim_b vdd 0 ota_core
+xsampler out 0 cap_cmim w=36.51u l=36.51u
+
+.control
+* loop vectors live in the const plot, where every later op plot can reach them
+op
+let rail = v(vdd)
+setplot const
+let supply = op1.rail
+let outs = vector(64)
+let code = 0
+while code < 64
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16) - 2*floor(code/32)
+  let bit5 = floor(code/32)
+  let level = bit0*supply
+  alter vb0 dc = $&level
+  let level = bit1*supply
+  alter vb1 dc = $&level
+  let level = bit2*supply
+  alter vb2 dc = $&level
+  let level = bit3*supply
+  alter vb3 dc = $&level
+  let level = bit4*supply
+  alter vb4 dc = $&level
+  let level = bit5*supply
+  alter vb5 dc = $&level
+  op
+  let outs[code] = v(out)
+  let code = code + 1
+end
+
+* out must stay inside the second stage's range at every code
+let lowest = vecmin(outs)
+let highest = vecmax(outs)
+if lowest < 0.15 | highest > supply - 0.2
+  echo "Error: out leaves 0.15 V to vdd - 0.2 V over the codes"
+end
+
+let mid = (outs[31] + outs[32])/2
+let reach_up_mv = 1000*(outs[63] - mid)
+let reach_down_mv = 1000*(mid - outs[0])
+let steps = 1000*(outs[1,63] - outs[0,62])
+let largest_step_mv = vecmax(steps)
+let smallest_step_mv = vecmin(steps)
+let out_lowest_v = lowest
+let out_highest_v = highest
+print reach_up_mv reach_down_mv largest_step_mv smallest_step_mv out_lowest_v out_highest_v
+.endc
+.end
