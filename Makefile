@@ -34,7 +34,10 @@ signoff: build
 	  test -f build/signoff/$$(basename $$config .toml)/spec/table.md && cat build/signoff/$$(basename $$config .toml)/spec/table.md; \
 	done; exit $$status
 
-test: signoff
+# what CI runs
+test: build
+	python3 -m pytest -q tests
+	$(MAKE) signoff
 
 # one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 sim: build

@@ -12,7 +12,7 @@ rsig_top top mid 10k
 rsig_bottom mid 0 10k
 rref_top top ref 10k
 rref_bottom ref 0 10k
-vin mid sig pwl(0 0 340u 0 341u 1m)
+vin sig mid pwl(0 0 340u 0 341u 1m)
 
 * 100 kHz clock with rising edges at 5 us + n 10 us, reset over three of them
 * cal_en rises 0.5 us after the edge at 55 us, the slow case for the synchroniser
@@ -31,27 +31,28 @@ csat sat 0 10f
 .tran 50n 390u
 
 .control
-save v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
+save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 run
 let supply = v(vdd)[0]
 let half = supply/2
+let error = v(out) - v(ref)
 let code = (v(xdut.trim0) + 2*v(xdut.trim1) + 4*v(xdut.trim2) + 8*v(xdut.trim3) + 16*v(xdut.trim4) + 32*v(xdut.trim5))/supply
 
 * code and offset before the search
 meas tran code_before find code at=54u
-meas tran error_before find par('v(out) - v(ref)') at=54u
+meas tran error_before find error at=54u
 
 * timing
-meas tran enable_at when v(cal_en)=half rise=1
-meas tran done_at when v(done)=half rise=1
+meas tran enable_at when v(cal_en)=$&half rise=1
+meas tran done_at when v(done)=$&half rise=1
 let cal_time_us = 1e6*(done_at - enable_at)
 
 * the comparator must be at a rail whenever the logic samples it
 let unresolved = 0
 let strobe = 1
 while strobe <= 6
-  meas tran sample_at when v(xdut.cmp_clk)=half fall=$&strobe
+  meas tran sample_at when v(xdut.cmp_clk)=$&half fall=$&strobe
   meas tran decision find v(xdut.cmp) at=sample_at
   if decision > 0.1*supply & decision < 0.9*supply
     let unresolved = unresolved + 1
@@ -65,8 +66,8 @@ end
 * after the search, then the gain to a 1 mV bridge step in the same run
 meas tran code_after find code at=330u
 meas tran sat_after find v(sat) at=330u
-meas tran error_after find par('v(out) - v(ref)') at=330u
-meas tran error_step find par('v(out) - v(ref)') at=388u
+meas tran error_after find error at=330u
+meas tran error_step find error at=388u
 let gain = (error_step - error_after)/1m
 let step_gain_db = 20*log10(gain)
 let offset_before_mv = 1000*abs(error_before)/gain

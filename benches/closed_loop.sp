@@ -11,7 +11,7 @@ rref_top top ref 10k
 rref_bottom ref 0 10k
 
 * the input is the bridge's open-circuit imbalance, in series with its 5 kOhm
-vin mid sig dc 0 ac 1
+vin sig mid dc 0 ac 1
 
 * mid code 32, signal mode, comparator idle
 vcode5 trim5 0 {vdd}

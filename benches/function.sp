@@ -10,7 +10,7 @@ rsig_top top mid 10k
 rsig_bottom mid 0 10k
 rref_top top ref 10k
 rref_bottom ref 0 10k
-vin mid sig sin(0 50u 1k 400u)
+vin sig mid sin(0 50u 1k 400u)
 
 * clock, reset released after the supply, calibration requested at 60.5 us
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
@@ -28,7 +28,7 @@ csat sat 0 10f
 .tran 100n 2.4m
 
 .control
-save v(out) v(ref) v(done) vsup#branch
+save v(vdd) v(out) v(ref) v(done) vsup#branch
 run
 let supply = v(vdd)[length(v(vdd)) - 1]
 meas tran done_at when v(done)=supply/2 rise=1

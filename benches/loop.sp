@@ -29,7 +29,9 @@ let rd = v(xota.sy)/@n.xota.xm3.nsg13_lv_nmos[ids]
 let cy = @n.xota.xm3.nsg13_lv_nmos[cgg] + @n.xota.xm4.nsg13_lv_nmos[cgg] + @n.xota.xm3.nsg13_lv_nmos[cjd] + @n.xota.xm1.nsg13_lv_pmos[cjd] + @n.xota.xm1.nsg13_lv_pmos[cgdol]
 let doublet_mhz = 1e-6/(2*pi*(1/gm3 + rd)*cy)
 let out_v = v(out)
-print gm1_us gm6_us rz_gm6 doublet_mhz out_v
+let replica_headroom_v = v(vdd) - v(xota.gz)
+let replica_vdsat_v = @n.xota.xm12.nsg13_lv_pmos[vdss]
+print gm1_us gm6_us rz_gm6 doublet_mhz out_v replica_headroom_v replica_vdsat_v
 
 * voltage injection
 alter vprobe acmag = 1

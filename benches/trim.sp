@@ -73,5 +73,37 @@ let smallest_step_mv = vecmin(steps)
 let out_lowest_v = lowest
 let out_highest_v = highest
 print reach_up_mv reach_down_mv largest_step_mv smallest_step_mv out_lowest_v out_highest_v
+
+* drift of a held code from a 20 C room to 35 C on skin, trim of a 4 mV offset
+setplot const
+let held = vector(6)
+let index = 0
+foreach celsius 20 35
+  set temp = $celsius
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  alter vb3 dc = 0
+  alter vb4 dc = 0
+  alter vb5 dc = $&supply
+  op
+  let held[index] = v(out)
+  alter vb0 dc = $&supply
+  alter vb1 dc = $&supply
+  alter vb2 dc = $&supply
+  alter vb3 dc = $&supply
+  alter vb4 dc = $&supply
+  alter vb5 dc = 0
+  op
+  let held[index + 1] = v(out)
+  alter vb5 dc = $&supply
+  op
+  let held[index + 2] = v(out)
+  let index = index + 3
+end
+let trim_room = held[2] - (held[0] + held[1])/2
+let trim_skin = held[5] - (held[3] + held[4])/2
+let drift_15k_mv = 4*abs(trim_skin/trim_room - 1)
+print drift_15k_mv
 .endc
 .end

@@ -1,0 +1,29 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from the schematic at the corner named.
+
+## OTA loop gain of 63 dB with a plain common-source second stage
+
+The first cut had a non-cascoded NMOS second stage with L = 0.5 um. The `loop` bench read 63 dB of DC loop gain at tt, which leaves a closed-loop gain error of about 7 % in the gain of 100. A one-device sweep showed why. An sg13_lv_nmos at 48 uA in weak inversion has gds/Id near 0.47 /V at Vds = 0.3 V, and longer channels hardly help (gds fell from 27.5 uS at L = 1 um to 19.9 uS at L = 3 um). The pocket implants make DIBL dominate.
+
+Fix: a cascode (`xm6c`) on the second-stage device, with its gate bias from a diode at the same current density lifted by an rppd resistor (`xm13`, `xm14`, `xrb`). The loop gain at tt rose to 84 dB, and later to 89 dB with the larger load degeneration.
+
+## Phase margin of 46 degrees from the mirror doublet
+
+With 100 um2 load devices and Cc = 3 pF, the mirror pole of the degenerated load sat near 4.8 MHz, right at the 6 MHz crossover, and the doublet took about 19 degrees. Shrinking the loads to move it four times above the crossover costs load flicker. We moved the doublet well below the crossover instead (1200 um2 loads, about 0.55 MHz with the final degeneration) and halved Cc to 1.5 pF, because above the doublet only half of gm1 reaches the output.
+
+## Phase margin of 22 to 33 degrees with Cc = 1.5 pF
+
+Halving Cc weakened the pole splitting. The x node carried the gate of a long (L = 2 um) second-stage device, and the nulling resistor was about 0.85/gm6, so the zero was still in the right half-plane. With the cascode in place the second-stage device could be short again (L = 0.5 um, a quarter of the gate area). The nulling device was then narrowed until Rz gm6 reached about 10, which puts the left-half-plane zero near the crossover. The phase margin at tt went to 71 degrees, and the tracking held Rz gm6 within 10.0 to 10.9 over the four corners.
+
+## Trim unit current off by 1.8 to 3 times and spread 2.6 times over corners
+
+The first DAC mirrored its 0.15 to 0.3 um wide, 10 um long unit devices straight from vbp, whose devices have 10 um fingers at L = 2 um. The narrow long devices carried far more than their W/L ratio, from 7.9 nA at slow_hot to 21 nA at fast_cold for W = 0.15 um. A later version fed one 36-finger diode of the unit's finger width, which still gave 24.6 nA instead of 13.9 nA, because the model does not apply the narrow-width effects finger by finger. The fix is a reference of eight separate unit diodes fed with about 110 nA, so that the diodes and the units are the same device. The step is now 0.20 to 0.22 mV and the reach 6.3 to 6.7 mV at the four corners.
+
+## Systematic offset of 1.5 mV from the mirror's drain voltages
+
+With 10 kOhm of degeneration, the diode side of the mirror sat at 0.21 V while x sat at 0.34 V (the gate-source voltage of the second stage). The output device of the mirror then ran at 0.13 V more drain voltage than the diode and carried more current. The degeneration was raised to about 36 kOhm (rppd, 0.5 by 70 um), which lifts the diode side to the level of x. The systematic offset in unity feedback fell from 1.57 mV to below 0.15 mV at every corner, and the first-stage gain and the load flicker improved with it.
+
+## Held trim code drifts with temperature
+
+A trim code that cancels a 4 mV offset at 20 C moves the offset by 0.37 mV at 35 C (tt, `trim` bench). Two effects add. The pair runs in weak inversion, so gm1 falls as 1/T while the trim current is fixed, and the unit current itself rises by about 21 % from 0 C to 70 C relative to the reference of the DAC. The project's row trim_drift (0.16 mV, the margin left by the offset budget) is not met and stays pending. The fix needs a unit current that scales with gm1, for example one derived from a weak-inversion device at the tail's current density.
