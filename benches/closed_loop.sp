@@ -1,5 +1,7 @@
 Sonzero closed-loop gain, noise and PSRR with the bridge, static mid code
 
+.include netlist/sonzero.spice
+
 vsup vdd 0 {vdd} ac 0
 iref vdd iref 5u
 
@@ -44,7 +46,8 @@ print psrr_db
 alter vsup acmag = 0
 alter vin acmag = 1
 noise v(out,ref) vin dec 20 1 1k 1
-setplot noise2
+* every device's share, read by benches/noise_shares.py
+print all > noise_summary.txt
 let noise_uvrms = 1e6*inoise_total
 print noise_uvrms
 .endc

@@ -1,5 +1,7 @@
 Sonzero main function, supply ramp, calibration, then a 1 kHz bridge signal
 
+.include netlist/sonzero.spice
+
 * 20 us supply ramp, the reference current follows it
 vsup vdd 0 pwl(0 0 20u {vdd})
 iref vdd iref 5u

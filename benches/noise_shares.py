@@ -31,9 +31,9 @@ def parse(text):
         if match := ENTRY.match(line):
             entries[match[1]] = float(match[2])
     if not totals:
-        raise ValueError("no inoise_total in the log")
+        raise ValueError("no inoise_total in the summary")
     if not entries:
-        raise ValueError("no per-device noise summary in the log")
+        raise ValueError("no per-device entries in the summary")
     # A device's sources repeat its name with a suffix (_flicker, _thermal), so keep the names that extend no other.
     devices = {name: value for name, value in entries.items()
                if not any(name != other and name.startswith(other + "_") for other in entries)}
@@ -54,7 +54,7 @@ def shares(total, devices, tolerance=0.05):
 
 
 def main():
-    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"], "run.log"))
+    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"], "noise_summary.txt"))
     total, devices = parse(log.read_text())
     for name, value in shares(total, devices).items():
         print(f"noise_{name}_uvrms = {value:.4g}")

@@ -11,10 +11,18 @@ xtail tail clkb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68
 xin_a xa inp tail vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2 holds the pair to about 1.1 mV sigma
 xin_b xb inn tail vdd sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twin of xin_a
 
+* kickback dummies
+* Each dummy is a PMOS gate on the input with its channel tied to clkb. Its channel charge
+* collapses on the same clkb edge that forms the input pair's channel, so during the decision
+* most of the gate charge is traded between the two devices instead of being drawn from inp
+* and inn.
+xdum_a clkb inp clkb vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 3 of 8 um nulls the trip shift across corners
+xdum_b clkb inn clkb vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ twin of xdum_a
+
 * inn kickback load
-* The input pair throws about 30 fC onto its gates at each edge. Through the bare 5 kOhm ref
-* source this lifts inn far more than the 2 pF at the OTA output lifts inp, and the trip point
-* moves by over 100 mV, so we load inn with a matching 2 pF.
+* Through the bare 5 kOhm ref source, what is left of the kick lifts inn far more than the OTA
+* output with its 2 pF lifts inp, and the trip point moves by tens of mV. We load inn with a
+* matching 2 pF.
 xcap_inn inn vss cap_cmim w=36.5u l=36.5u $ 2 pF, equal to the OTA load on inp
 
 * latch

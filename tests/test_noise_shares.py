@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
 import noise_shares  # noqa: E402
 
-CASE = Path(__file__).parent / "cases" / "noise_summary.log"
+CASE = Path(__file__).parent / "cases" / "noise_summary.txt"
 
 
 def test_pair_adds_in_power():
