@@ -3,7 +3,7 @@
 
 * clock inverter
 * The StrongARM evaluates while clkb is low, so the rising edge of clk starts a decision.
-xclk_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast fall into the tail and reset gates
+xclk_p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast edge into the tail, reset and dummy gates
 xclk_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the PMOS width for a centred trip point
 
 * tail and input pair
@@ -32,13 +32,16 @@ xln_a oa ob vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.
 xln_b ob oa vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twin of xln_a
 
 * reset
+* xa and xb dip to about -0.6 V for some 100 ps when evaluation starts, because the forming
+* input channels draw charge from them just as these switches let go. It is harmless, but it
+* does forward-bias the reset drains briefly.
 xrst_xa xa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the low phase is microseconds long
 xrst_xb xb clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ twin of xrst_xa
 xrst_oa oa clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the low phase is microseconds long
 xrst_ob ob clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ twin of xrst_oa
 
 * latch output inverters
-* oa and ob both rest near 0.5 V while a small input resolves. The weak NMOS puts the trip
+* oa and ob both rest at 0.5 to 0.65 V while a small input resolves. The weak NMOS puts the trip
 * point well above that plateau so the SR latch sees no false set or reset.
 xbuf_ap sa oa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong pull-up for a high trip point
 xbuf_an sa oa vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down for a high trip point

@@ -27,3 +27,7 @@ With 10 kOhm of degeneration, the diode side of the mirror sat at 0.21 V while x
 ## Held trim code drifts with temperature
 
 A trim code that cancels a 4 mV offset at 20 C moves the offset by 0.37 mV at 35 C (tt, `trim` bench). Two effects add. The pair runs in weak inversion, so gm1 falls as 1/T while the trim current is fixed, and the unit current itself rises by about 21 % from 0 C to 70 C relative to the reference of the DAC. The project's row trim_drift (0.16 mV, the margin left by the offset budget) is not met and stays pending. The fix needs a unit current that scales with gm1, for example one derived from a weak-inversion device at the tail's current density.
+
+## Comparator kickback moved its trip point by tens of millivolts
+
+The first comparator in the whole circuit left 0.28 mV of offset at tt (seed 3) with a code that the search had reached correctly for its inputs. The waveform at the first strobe showed why. When the tail switch closed, the input pair's channel charge pulled on both inputs, and `ref` (the bridge's bare 5 kOhm) moved about 48 mV further than `out` (the OTA output with the 2 pF sampler). The sign of a 34 mV residual flipped during the decision. The comparator now carries a PMOS dummy on each input whose channel collapses on the same clock edge, and a 2 pF MIM on `inn` that matches the load on `inp`. The offset after calibration at tt fell to 0.16 mV over the four seeds.
