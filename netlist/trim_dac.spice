@@ -1,9 +1,9 @@
 * 6-bit binary-weighted trim current DAC, written by netlist/trim_dac.py
 .subckt trim_dac vbp b0 b1 b2 b3 b4 b5 trim_a trim_b vdd vss
 
-* local unit bias: 0.5 uA from vbp, divided by 4.5 in NMOS, into eight unit diodes
+* local unit bias: 0.5 uA from vbp, divided by 4.2 in NMOS, into eight unit diodes
 xmda nda vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmdn1 nda nda vss vss sg13_lv_nmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
+xmdn1 nda nda vss vss sg13_lv_nmos w=8.4u l=2u ng=1 as=2.856p ad=2.856p ps=17.48u pd=17.48u
 xmdn2 vbt nda vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * diodes drawn as units, so the 1:8 ratio holds at every corner despite the narrow width
 xmdp0 vbt vbt vdd vdd sg13_lv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -18,7 +18,7 @@ Halving Cc weakened the pole splitting. The x node carried the gate of a long (L
 
 ## Trim unit current off by 1.8 to 3 times and spread 2.6 times over corners
 
-The first DAC mirrored its 0.15 to 0.3 um wide, 10 um long unit devices straight from vbp, whose devices have 10 um fingers at L = 2 um. The narrow long devices carried far more than their W/L ratio, from 7.9 nA at slow_hot to 21 nA at fast_cold for W = 0.15 um. A later version fed one 36-finger diode of the unit's finger width, which still gave 24.6 nA instead of 13.9 nA, because the model does not apply the narrow-width effects finger by finger. The fix is a reference of eight separate unit diodes fed with about 110 nA, so that the diodes and the units are the same device. The step is now 0.20 to 0.22 mV and the reach 6.3 to 6.7 mV at the four corners.
+The first DAC mirrored its 0.15 to 0.3 um wide, 10 um long unit devices straight from vbp, whose devices have 10 um fingers at L = 2 um. The narrow long devices carried far more than their W/L ratio, from 7.9 nA at slow_hot to 21 nA at fast_cold for W = 0.15 um. A later version fed one 36-finger diode of the unit's finger width, which still gave 24.6 nA instead of 13.9 nA, because the model does not apply the narrow-width effects finger by finger. The fix is a reference of eight separate unit diodes fed with about 110 nA, so that the diodes and the units are the same device. The step was then 0.20 to 0.22 mV at tt, slow_hot and fast_cold.
 
 ## Systematic offset of 1.5 mV from the mirror's drain voltages
 
@@ -31,3 +31,7 @@ A trim code that cancels a 4 mV offset at 20 C moves the offset by 0.37 mV at 35
 ## Comparator kickback moved its trip point by tens of millivolts
 
 The first comparator in the whole circuit left 0.28 mV of offset at tt (seed 3) with a code that the search had reached correctly for its inputs. The waveform at the first strobe showed why. When the tail switch closed, the input pair's channel charge pulled on both inputs, and `ref` (the bridge's bare 5 kOhm) moved about 48 mV further than `out` (the OTA output with the 2 pF sampler). The sign of a 34 mV residual flipped during the decision. The comparator now carries a PMOS dummy on each input whose channel collapses on the same clock edge, and a 2 pF MIM on `inn` that matches the load on `inp`. The offset after calibration at tt fell to 0.16 mV over the four seeds.
+
+## Trim reach of 4.17 mV at slow_cold
+
+The first clean-clone CI run met the reach rows with 4.17 mV at slow_cold, only 4 % above the specification's 4 mV. The unit current is lowest at the slow process and the cold end, where gm1 is also highest. The NMOS divider in the DAC's local bias went from 4.5 to 4.2 (`xmdn1` 9 to 8.4 um). The reach at slow_cold is now 4.70 mV, and the largest step at fast_cold grew from 0.22 to 0.24 mV, which stays within the offset budget.
