@@ -30,7 +30,7 @@ The plan was reviewed against the specification before any design work, by readi
    * - R4
      - The trim and stability budgets assumed two values of gm1.
      - serious
-     - One gm1 from a weak-inversion pair sets both. The unit current was then set from the measured gm1 (about 14 nA).
+     - One gm1 from a weak-inversion pair sets both. The unit current was then set from the measured gm1 (10 to 20 nA over the corners, a step of 0.15 to 0.24 mV).
      - ``loop`` prints gm1_us beside unity_gain_mhz, ``trim`` prints largest_step_mv and smallest_step_mv.
    * - R5
      - The final half step of the SAR cannot tell which of two straddling codes is nearer.
@@ -53,7 +53,7 @@ The plan was reviewed against the specification before any design work, by readi
      - Benches hold rst_n low across three rising edges. The calibration bench prints the code before cal_en and fails its run when the comparator is not at a rail at a sampling edge.
      - ``calibration`` prints code_before and unresolved. The Icarus reset test is not built yet and is listed as pending.
    * - R9
-     - A held trim code drifts as the patch warms. The trim current is fixed while gm1 falls as 1/T, and the unit current also rises with temperature, so a code that trims 4 mV at 20 C is 0.37 mV off at 35 C (tt).
+     - A held trim code drifts as the patch warms. The trim current is fixed while gm1 falls as 1/T, and the unit current also rises with temperature, so a code that trims 4 mV at 20 C is 0.36 mV off at 35 C at tt and 0.40 mV off at the slow corners.
      - serious
      - Not fixed yet. The unit current must follow gm1 over temperature. Until then the host must calibrate again after a change of a few kelvin.
      - ``trim`` prints drift_15k_mv, held to the project's row trim_drift (0.16 mV), which is pending.

@@ -20,7 +20,26 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit fba74f2, run on 2026-12-25. Every figure is from the schematic netlists (no layout is drawn yet), worst over the four corners and, where a row has samples, over four mismatch seeds. The run took 339 s of wall time on 8 cores. The longest single bench run was `function` at tt (207 s), and each `calibration` run took about 55 to 65 s.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| phase margin, unity feedback into 2 pF | at least 55 deg | 73.7 deg | fast_cold | schematic |
+| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.91 MHz | slow_hot | schematic |
+| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.75 to 40.11 dB | fast_cold, slow_hot | schematic |
+| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.81 uVrms | slow_hot | schematic (.noise) |
+| PSRR at 1 kHz (stretch) | at least 60 dB | 65.2 dB | slow_hot | schematic |
+| trim reach, each side | at least 4 mV | 4.70 mV | slow_cold | schematic |
+| offset after calibration | at most 0.5 mV | 0.296 mV | slow_hot, seed 2 | schematic with logic |
+| offset after calibration (stretch) | at most 0.2 mV | 0.296 mV, missed | slow_hot, seed 2 | schematic with logic |
+| offset before trim (reported) | none | 0.71 mV | | schematic with logic |
+| calibration time from enable | at most 300 us | 259.5 us | every corner | schematic with logic |
+| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.72 to 40.17 dB | fast_cold, slow_hot | schematic with logic |
+| gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | schematic with logic |
+| supply current | at most 180 uA | 79.4 uA | tt | schematic with logic (transient) |
+| held-code drift over 15 K (project row) | at most 0.16 mV | 0.40 mV, missed | slow_hot | schematic |
+
+The error and noise model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with the held-code drift, and the run ends SIGNOFF OPEN.
 
 ## Blocks
 
@@ -28,7 +47,7 @@ RESULTS_TABLE
 |---|---|---|
 | ota_core | netlist/ota_core.spice | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias |
 | bias | netlist/bias.spice | mirrors the 5 uA bench reference to the PMOS gate bias vbp |
-| trim_dac | netlist/trim_dac.spice | 63 binary-weighted PMOS units of about 14 nA, steered between the two first-stage nodes (written by netlist/trim_dac.py) |
+| trim_dac | netlist/trim_dac.spice | 63 binary-weighted PMOS units of 10 to 20 nA over the corners, steered between the two first-stage nodes (written by netlist/trim_dac.py) |
 | comparator | netlist/comparator.spice | PMOS-input StrongARM latch with an SR latch |
 | input_switch | netlist/input_switch.spice | CMOS transmission gates that tie the non-inverting input to the reference node during calibration |
 | feedback | netlist/feedback.spice | rppd network, Rf = 2.475 MOhm and Rg = 20 kOhm |

@@ -10,7 +10,7 @@ Fix: a cascode (`xm6c`) on the second-stage device, with its gate bias from a di
 
 ## Phase margin of 46 degrees from the mirror doublet
 
-With 100 um2 load devices and Cc = 3 pF, the mirror pole of the degenerated load sat near 4.8 MHz, right at the 6 MHz crossover, and the doublet took about 19 degrees. Shrinking the loads to move it four times above the crossover costs load flicker. We moved the doublet well below the crossover instead (1200 um2 loads, about 0.55 MHz with the final degeneration) and halved Cc to 1.5 pF, because above the doublet only half of gm1 reaches the output.
+With 100 um2 load devices and Cc = 3 pF, the mirror pole of the degenerated load sat near 4.8 MHz, right at the 6 MHz crossover, and the doublet took about 19 degrees. Shrinking the loads to move it four times above the crossover costs load flicker. We moved the doublet well below the crossover instead (1200 um2 loads, 0.52 to 0.59 MHz with the final degeneration) and halved Cc to 1.5 pF, because above the doublet only half of gm1 reaches the output.
 
 ## Phase margin of 22 to 33 degrees with Cc = 1.5 pF
 
@@ -26,7 +26,7 @@ With 10 kOhm of degeneration, the diode side of the mirror sat at 0.21 V while x
 
 ## Held trim code drifts with temperature
 
-A trim code that cancels a 4 mV offset at 20 C moves the offset by 0.37 mV at 35 C (tt, `trim` bench). Two effects add. The pair runs in weak inversion, so gm1 falls as 1/T while the trim current is fixed, and the unit current itself rises by about 21 % from 0 C to 70 C relative to the reference of the DAC. The project's row trim_drift (0.16 mV, the margin left by the offset budget) is not met and stays pending. The fix needs a unit current that scales with gm1, for example one derived from a weak-inversion device at the tail's current density.
+A trim code that cancels a 4 mV offset at 20 C moves the offset by 0.36 mV at 35 C at tt and by 0.40 mV at the slow corners (`trim` bench, clean-clone CI run). Two effects add. The pair runs in weak inversion, so gm1 falls as 1/T while the trim current is fixed, and the unit current itself rose by about 20 % from 0 C to 70 C against the reference of the DAC (an operating-point check of the DAC and the OTA at tt). The project's row trim_drift (0.16 mV, the margin left by the offset budget) is not met and stays pending. The fix needs a unit current that scales with gm1, that is as 1/T, for example one taken from a gate-source voltage over an rppd resistor, whose temperature coefficient is close to -0.3 %/K.
 
 ## Comparator kickback moved its trip point by tens of millivolts
 
