@@ -54,8 +54,8 @@ def shares(total, devices, tolerance=0.05):
 
 
 def main():
-    log = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"], "noise_summary.txt"))
-    total, devices = parse(log.read_text())
+    summary = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"], "noise_summary.txt"))
+    total, devices = parse(summary.read_text())
     for name, value in shares(total, devices).items():
         print(f"noise_{name}_uvrms = {value:.4g}")
 
