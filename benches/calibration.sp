@@ -2,9 +2,6 @@ Sonzero start-up calibration, whole circuit with cal_ctrl in d_cosim, one mismat
 
 .include netlist/sonzero.spice
 
-* one mismatch draw of the kit's devices per run (the row's seed)
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-
 vsup vdd 0 {vdd}
 iref vdd iref 5u
 

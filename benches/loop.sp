@@ -51,8 +51,12 @@ let loop_deg = 180*cph(loop)/pi
 meas ac ugf when loop_db=0
 meas ac phase_at_ugf find loop_deg at=ugf
 meas ac dc_gain_db find loop_db at=10
+meas ac phase_crossing when loop_deg=-180
+meas ac loop_at_crossing find loop_db at=phase_crossing
 let phase_margin_deg = 180 + phase_at_ugf
 let unity_gain_mhz = ugf/1e6
-print phase_margin_deg unity_gain_mhz
+let gain_margin_db = -loop_at_crossing
+let phase_crossing_mhz = phase_crossing/1e6
+print phase_margin_deg unity_gain_mhz gain_margin_db phase_crossing_mhz
 .endc
 .end

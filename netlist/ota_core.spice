@@ -21,7 +21,8 @@ xr4 sx vss vss rppd w=0.5u l=70u b=0
 
 * second stage, 40 uA (8 x the reference)
 * short L for a small x-node capacitance, the cascode restores the gain lost to DIBL
-xm6 n6 trim_b vss vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* eight fingers of 2.5 um, the finger of the replica xm10
+xm6 n6 trim_b vss vss sg13_lv_nmos w=20u l=0.5u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 xm6c out vcn n6 vss sg13_lv_nmos w=80u l=0.5u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 xm7 out vbp vdd vdd sg13_lv_pmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 
