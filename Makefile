@@ -4,17 +4,29 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= loop
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all build rtl netlist test signoff sim clean
+.PHONY: all build rtl netlist layout test signoff sim clean
 
 all: signoff
 
-build: netlist rtl
+build: netlist rtl layout
 
 netlist: netlist/trim_dac.spice
 
 netlist/trim_dac.spice: netlist/trim_dac.py
 	python3 $<
+
+# the drawn OTA core, from the sizes in netlist/ota_core.spice; always redrawn (under a second),
+# so that a fault's patched netlist reaches the GDS (build = "make layout")
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ota_core.py
+
+# picture of the drawn core for the documentation, committed; not part of make test
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) doc/plot_layout.py
 
 rtl: build/cal_cosim.so
 
@@ -37,11 +49,28 @@ signoff: build
 # what CI runs
 test: build
 	python3 -m pytest -q tests
+	$(MAKE) rules
 	$(MAKE) signoff
 
 # one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 sim: build
 	signoff sim signoff/sonzero.toml $(BENCH) --corner $(CORNER)
+
+# the crossings of the supply, temperature and process ranges, outside CI. They run in a scratch
+# copy of the sonzero configuration whose limits carry the extra corners of benches/crossings.toml.
+CROSSINGS := slow_cold_hv,fast_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSING_BENCHES ?= loop trim closed_loop calibration
+.PHONY: crossings
+crossings: build
+	mkdir -p build/crossings
+	sed 's#^include = .*#include = "build/crossings/crossings.limits.toml"#' signoff/sonzero.toml > build/crossings/crossings.toml
+	cat signoff/sonzero.limits.toml benches/crossings.toml > build/crossings/crossings.limits.toml
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4
+
+# the kit's rules LU.b and wide-metal spacing, measured on the drawn core
+.PHONY: rules
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/ota_core.gds
 
 clean:
 	rm -rf build

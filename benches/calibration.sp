@@ -38,7 +38,7 @@ let half = supply/2
 let error = v(out) - v(ref)
 let code = (v(xdut.trim0) + 2*v(xdut.trim1) + 4*v(xdut.trim2) + 8*v(xdut.trim3) + 16*v(xdut.trim4) + 32*v(xdut.trim5))/supply
 
-* code and offset before the search
+* code and offset at the reset code, before the search
 meas tran code_before find code at=54u
 meas tran error_before find error at=54u
 

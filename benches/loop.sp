@@ -1,11 +1,15 @@
 Sonzero OTA loop gain in unity feedback, unbroken double-injection probe
+* the undrawn blocks that the core's own configuration (signoff/ota_core.toml) does not list;
+* signoff/sonzero.toml lists them and drops these copies
+.include netlist/bias.spice
+.include netlist/trim_dac.spice
 
 vsup vdd 0 {vdd}
 iref vdd iref 5u
 xbias iref vbp vdd 0 bias
 
 * trim DAC at mid code loads the first stage as in the product
-xdac vbp 0 0 0 0 0 vdd trim_a trim_b vdd 0 trim_dac
+xdac vbp 0 0 0 0 0 vdd 0 trim_a trim_b vdd 0 trim_dac
 
 * 0.3 V common mode behind the bridge's 5 kOhm
 vcm cm 0 0.3
@@ -21,17 +25,16 @@ xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control
 op
-let gm1_us = 1e6*@n.xota.xm2.nsg13_lv_pmos[gm]
-let gm6_us = 1e6*@n.xota.xm6.nsg13_lv_nmos[gm]
-let rz_gm6 = @n.xota.xm6.nsg13_lv_nmos[gm]/@n.xota.xmz.nsg13_lv_nmos[gds]
-let gm3 = @n.xota.xm3.nsg13_lv_nmos[gm]
-let rd = v(xota.sy)/@n.xota.xm3.nsg13_lv_nmos[ids]
-let cy = @n.xota.xm3.nsg13_lv_nmos[cgg] + @n.xota.xm4.nsg13_lv_nmos[cgg] + @n.xota.xm3.nsg13_lv_nmos[cjd] + @n.xota.xm1.nsg13_lv_pmos[cjd] + @n.xota.xm1.nsg13_lv_pmos[cgdol]
-let doublet_mhz = 1e-6/(2*pi*(1/gm3 + rd)*cy)
+* Op-point notes from node voltages only: in an extracted core the devices are renumbered
+* finger by finger, so @m...[gm] probes reach only the schematic (signoff sim --schematic).
 let out_v = v(out)
+let tail_headroom_v = v(vdd) - v(xota.cs)
+let load_degeneration_v = v(xota.sy)
+let xm6_vds_v = v(xota.n6)
+let xm11_vgs_v = v(xota.gz) - v(xota.r10)
+let xmz_vgs_v = v(xota.gz) - v(trim_b)
 let replica_headroom_v = v(vdd) - v(xota.gz)
-let replica_vdsat_v = @n.xota.xm12.nsg13_lv_pmos[vdss]
-print gm1_us gm6_us rz_gm6 doublet_mhz out_v replica_headroom_v replica_vdsat_v
+print out_v tail_headroom_v load_degeneration_v xm6_vds_v xm11_vgs_v xmz_vgs_v replica_headroom_v
 
 * voltage injection
 alter vprobe acmag = 1

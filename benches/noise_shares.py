@@ -6,18 +6,16 @@ import re
 import sys
 from pathlib import Path
 
-# Budget lines, matched on the device path in the summary. The first match wins.
+# Budget lines outside the OTA core, matched on the device path in the summary
 GROUPS = [
-    ("pair", r"\.xota\.xm[12]\."),
-    ("load", r"\.xota\.xm[34]\."),
-    ("degeneration", r"\.xota\.xr[34]\."),
-    ("ota_other", r"\.xota\."),
     ("rg", r"\.xfeedback\.xrg\."),
     ("rf", r"\.xfeedback\.xrf\."),
     ("switch", r"\.xswitch\."),
     ("bias", r"\.xbias\.|\.xdac\."),
     ("bridge", r"^r(sig|ref)_"),
 ]
+CORE = re.compile(r"\.xota\.(x[^.]+)\.")
+LINES = ["pair", "load", "degeneration", "ota_other"] + [name for name, _ in GROUPS] + ["other"]
 
 ENTRY = re.compile(r"^inoise_total_(\S+) = (\S+)\s*$")
 TOTAL = re.compile(r"^inoise_total = (\S+)\s*$")
@@ -40,12 +38,45 @@ def parse(text):
     return totals[-1], devices
 
 
-def shares(total, devices, tolerance=0.05):
+def core_roles(cells):
+    """Budget line of every device of the ota_core subcircuit, found from its model and nets.
+
+    The extracted core names its devices X0, X1 and so on, one for each finger, so the
+    schematic's names cannot be used."""
+    body = re.search(r"^\.subckt\s+ota_core\b.*?^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise ValueError("no ota_core subcircuit in the cells")
+    roles = {}
+    for line in body[0].splitlines()[1:]:
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        model = nets.pop()
+        if model.endswith("pmos") and nets[1] in ("inp", "inn"):
+            role = "pair"
+        elif model.endswith("nmos") and nets[1] == "trim_a" and {nets[0], nets[2]} & {"trim_a", "trim_b"}:
+            role = "load"
+        elif model == "rppd" and {"sy", "sx"} & set(nets[:2]):
+            role = "degeneration"
+        else:
+            role = "ota_other"
+        roles[words[0]] = role
+    if not {"pair", "load", "degeneration"} <= set(roles.values()):
+        raise ValueError("the ota_core subcircuit lacks the pair, its loads or their degeneration")
+    return roles
+
+
+def shares(total, devices, roles, tolerance=0.05):
     """RSS of each budget line in uV, checked against the total."""
-    groups = {name: 0.0 for name, _ in GROUPS}
-    groups["other"] = 0.0
+    groups = dict.fromkeys(LINES, 0.0)
     for device, value in devices.items():
-        group = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
+        if core := CORE.search(device):
+            if core[1] not in roles:
+                raise ValueError(f"{device} is not a device of the ota_core subcircuit")
+            group = roles[core[1]]
+        else:
+            group = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
         groups[group] += value ** 2
     summed = math.sqrt(sum(groups.values()))
     if not math.isclose(summed, total, rel_tol=tolerance):
@@ -54,14 +85,16 @@ def shares(total, devices, tolerance=0.05):
 
 
 def main():
-    summary = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"], "noise_summary.txt"))
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    summary = Path(sys.argv[1]) if len(sys.argv) > 1 else run / "noise_summary.txt"
+    cells = Path(sys.argv[2]) if len(sys.argv) > 2 else run / "cells.spice"
     total, devices = parse(summary.read_text())
-    for name, value in shares(total, devices).items():
+    for name, value in shares(total, devices, core_roles(cells.read_text())).items():
         print(f"noise_{name}_uvrms = {value:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, ValueError) as error:
         sys.exit(f"noise_shares: {error}")

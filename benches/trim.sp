@@ -1,10 +1,10 @@
-Sonzero trim DAC reach through the OTA in unity feedback, all 64 codes
+Sonzero trim DAC through the OTA in unity feedback, all 64 codes, search residual and held-code drift
 
 vsup vdd 0 {vdd}
 iref vdd iref 5u
 xbias iref vbp vdd 0 bias
 
-* code bits from the kit's buffers, as the logic drives them
+* code bits and short from the kit's buffers, as the logic drives them
 vb0 d0 0 0
 vb1 d1 0 0
 vb2 d2 0 0
@@ -17,11 +17,15 @@ xbuf2 b2 d2 vdd 0 sg13g2_buf_1
 xbuf3 b3 d3 vdd 0 sg13g2_buf_1
 xbuf4 b4 d4 vdd 0 sg13g2_buf_1
 xbuf5 b5 d5 vdd 0 sg13g2_buf_1
-xdac vbp b0 b1 b2 b3 b4 b5 trim_a trim_b vdd 0 trim_dac
+vshort dshort 0 0
+xbufshort short dshort vdd 0 sg13g2_buf_1
+xdac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd 0 trim_dac
 
 * unity feedback at 0.3 V, so out reads the input-referred offset directly
+* vknown is a known input offset for the residual check, zero elsewhere
 vcm cm 0 0.3
-rsrc cm inp 5k
+rsrc cm src 5k
+vknown inp src 0
 xota inp out out vbp trim_a trim_b vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
@@ -73,6 +77,74 @@ let smallest_step_mv = vecmin(steps)
 let out_lowest_v = lowest
 let out_highest_v = highest
 print reach_up_mv reach_down_mv largest_step_mv smallest_step_mv out_lowest_v out_highest_v
+
+* major carry against the mean step
+setplot const
+let mean_step_mv = 1000*(outs[63] - outs[0])/63
+let carry_step_mv = 1000*(outs[32] - outs[31])
+let carry_ratio = carry_step_mv/mean_step_mv
+print mean_step_mv carry_step_mv carry_ratio
+
+* search residual around the boundary between codes 31 and 32
+* The known offset is put 2 uV either side of where out crosses 0.3 V at the trial code 32 with
+* short high, and bit 5 is decided from the sign there. The held code is then simulated with
+* short low. The two ends of the residual must lie near minus and plus half a step.
+let known = vector(2)
+let trial = vector(2)
+let residual = vector(2)
+let side = 0
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb2 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = $&supply
+alter vshort dc = $&supply
+op
+let known[0] = 0.3 - v(out) - 2e-6
+let known[1] = 0.3 - v(out) + 2e-6
+while side < 2
+  let level = known[side]
+  alter vknown dc = $&level
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  alter vb3 dc = 0
+  alter vb4 dc = 0
+  alter vb5 dc = $&supply
+  alter vshort dc = $&supply
+  op
+  let trial[side] = v(out)
+  if trial[side] > 0.3
+    alter vb0 dc = $&supply
+    alter vb1 dc = $&supply
+    alter vb2 dc = $&supply
+    alter vb3 dc = $&supply
+    alter vb4 dc = $&supply
+    alter vb5 dc = 0
+    op
+    if v(out) > 0.3
+      echo "Error: the search would not settle on code 31 above the boundary"
+    end
+  end
+  alter vshort dc = 0
+  op
+  let residual[side] = v(out) - 0.3
+  let side = side + 1
+end
+alter vknown dc = 0
+if trial[0] > 0.3 | trial[1] < 0.3
+  echo "Error: bit 5 decisions around the boundary are not below, then above"
+end
+let residual_high_mv = 1000*residual[0]
+let residual_low_mv = 1000*residual[1]
+print residual_low_mv residual_high_mv
+if residual_high_mv < 0.3*mean_step_mv | residual_high_mv > 0.7*mean_step_mv
+  echo "Error: the residual's high end is not near half a step"
+end
+if residual_low_mv > -0.3*mean_step_mv | residual_low_mv < -0.7*mean_step_mv
+  echo "Error: the residual's low end is not near minus half a step"
+end
 
 * drift of a held code from a 20 C room to 35 C on skin, trim of a 4 mV offset
 setplot const

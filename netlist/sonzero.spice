@@ -8,7 +8,7 @@ xbias iref vbp vdd vss bias
 xswitch sig ref short_a inp vdd vss input_switch
 xota inp inn out vbp trim_a trim_b vdd vss ota_core
 xfeedback out inn ref vss feedback
-xdac vbp b0 b1 b2 b3 b4 b5 trim_a trim_b vdd vss trim_dac
+xdac vbp b0 b1 b2 b3 b4 b5 short_a trim_a trim_b vdd vss trim_dac
 xcomparator out ref cmp_clk_a q vdd vss comparator
 
 * logic to analog

@@ -6,37 +6,68 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parents[1] / "benches"))
 import noise_shares  # noqa: E402
 
-CASE = Path(__file__).parent / "cases" / "noise_summary.txt"
+CASES = Path(__file__).parent / "cases"
+SUMMARY = (CASES / "noise_summary.txt").read_text()
+CELLS = (CASES / "ota_core_cells.spice").read_text()
+EXTRACTED = (CASES / "ota_core_extracted.spice").read_text()
 
 
 def test_pair_adds_in_power():
-    total, devices = noise_shares.parse(CASE.read_text())
-    result = noise_shares.shares(total, devices)
+    total, devices = noise_shares.parse(SUMMARY)
+    result = noise_shares.shares(total, devices, noise_shares.core_roles(CELLS))
     assert result["pair"] == pytest.approx(5.0, rel=1e-6)
     assert result["rg"] == pytest.approx(1.0, rel=1e-6)
     assert result["load"] == 0
 
 
+def test_extracted_fingers_keep_their_roles():
+    roles = noise_shares.core_roles(EXTRACTED)
+    assert roles["x0"] == "pair" and roles["x5"] == "pair"
+    assert roles["x1"] == "load" and roles["x3"] == "load"
+    assert roles["x40"] == "degeneration"
+    assert roles["x2"] == "ota_other" and roles["x9"] == "ota_other"
+
+
+def test_extracted_summary_groups_by_role():
+    text = SUMMARY.replace(".xm1.", ".x3.").replace(".xm2.", ".x0.")
+    total, devices = noise_shares.parse(text)
+    result = noise_shares.shares(total, devices, noise_shares.core_roles(EXTRACTED))
+    assert result["load"] == pytest.approx(3.0, rel=1e-6)
+    assert result["pair"] == pytest.approx(4.0, rel=1e-6)
+
+
 def test_source_suffixes_are_not_devices():
-    _, devices = noise_shares.parse(CASE.read_text())
+    _, devices = noise_shares.parse(SUMMARY)
     assert "n.xdut.xota.xm1.nsg13_lv_pmos_idid" not in devices
     assert "rsig_top_thermal" not in devices
 
 
 def test_missing_total_fails():
-    text = "\n".join(line for line in CASE.read_text().splitlines() if not line.startswith("inoise_total ="))
+    text = "\n".join(line for line in SUMMARY.splitlines() if not line.startswith("inoise_total ="))
     with pytest.raises(ValueError):
         noise_shares.parse(text)
 
 
 def test_entries_that_miss_the_total_fail():
-    text = CASE.read_text().replace("inoise_total = 5.1e-06", "inoise_total = 1.02e-05")
-    total, devices = noise_shares.parse(text)
+    total, devices = noise_shares.parse(SUMMARY.replace("inoise_total = 5.1e-06", "inoise_total = 1.02e-05"))
     with pytest.raises(ValueError):
-        noise_shares.shares(total, devices)
+        noise_shares.shares(total, devices, noise_shares.core_roles(CELLS))
 
 
 def test_garbled_value_fails():
-    text = CASE.read_text().replace("= 3e-06", "= 3e-0x6")
     with pytest.raises(ValueError):
-        noise_shares.parse(text)
+        noise_shares.parse(SUMMARY.replace("= 3e-06", "= 3e-0x6"))
+
+
+def test_core_device_missing_from_cells_fails():
+    total, devices = noise_shares.parse(SUMMARY.replace(".xm2.", ".xm9."))
+    with pytest.raises(ValueError):
+        noise_shares.shares(total, devices, noise_shares.core_roles(CELLS))
+
+
+def test_cells_without_the_core_fail():
+    with pytest.raises(ValueError):
+        noise_shares.core_roles(CELLS.replace("ota_core", "other_core"))
+    with pytest.raises(ValueError):
+        noise_shares.core_roles("\n".join(line for line in CELLS.splitlines() if not line.startswith("xm1 ")
+                                          and not line.startswith("xm2 ")))

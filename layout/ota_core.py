@@ -1,0 +1,558 @@
+"""Layout of the Sonzero OTA core, drawn with the kit's PCells from the sizes in netlist/ota_core.spice."""
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path += [KIT, KIT + "/pycell4klayout-api/source/python"]
+sys.modules["pya"] = db  # the PCell library imports pya
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+          "NWell": (31, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+          "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+          "TopVia1": (125, 0), "TopMetal1": (126, 0)}
+METAL = [None, "Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+PIN = {"Metal1": 8, "Metal2": 10, "Metal3": 30}
+TW = 0.3          # width of Metal2 and Metal3 signal lines
+SW = 0.26         # width of the Metal1 drawn over each source and drain strip
+
+
+def read_devices(path):
+    """{name: {nodes, model, w, l, ng, b}} from the subckt ota_core; sizes in um."""
+    text = open(path).read()
+    body = re.search(r"^\.subckt\s+ota_core\b.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3, "": 1e6}
+    devices = {}
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        device = {"nodes": plain[:-1], "model": plain[-1], "ng": int(params.get("ng", 1)), "b": params.get("b", "0")}
+        for key in ("w", "l"):
+            number, unit = re.fullmatch(r"([0-9.eE+-]+?)([unpm]?)", params[key].lower()).groups()
+            device[key] = round(float(number) * scale[unit], 4)
+        devices[words[0].lower()] = device
+    return devices
+
+
+DEV = read_devices(os.path.join(ROOT, "netlist", "ota_core.spice"))
+ly = db.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("ota_core")
+
+
+def snap(v):
+    """Snap to the 5 nm grid."""
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(ly.layer(*LAYERS[layer])).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def hwire(layer, x1, x2, y, w=TW):
+    rect(layer, min(x1, x2) - w / 2, y - w / 2, max(x1, x2) + w / 2, y + w / 2)
+
+
+def vwire(layer, x, y1, y2, w=TW):
+    rect(layer, x - w / 2, min(y1, y2) - w / 2, x + w / 2, max(y1, y2) + w / 2)
+
+
+def via(x, y, lo, hi, bottom_pad=True):
+    """Via cuts from Metal lo up to Metal hi at (x, y), with pads (the middle ones large enough for min. area)."""
+    for n in range(lo, hi):
+        rect(f"Via{n}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for n in range(lo, hi + 1):
+        if n == lo and not bottom_pad:
+            continue
+        p = 0.29 if n in (lo, hi) else 0.38
+        rect(METAL[n], x - p / 2, y - p / 2, x + p / 2, y + p / 2)
+
+
+def label(net, layer, x, y, w=0.3):
+    """A port: pin shape and text at its centre, in the top cell."""
+    top.shapes(ly.layer(PIN[layer], 2)).insert(db.DBox(snap(x - w / 2), snap(y - w / 2), snap(x + w / 2), snap(y + w / 2)))
+    top.shapes(ly.layer(PIN[layer], 25)).insert(db.DText(net, db.DTrans(snap(x), snap(y))))
+
+
+def pcell(name, params, x, y, rot=0):
+    cell = ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rot, False, snap(x), snap(y))))
+    return cell
+
+
+def um(v):
+    return f"{v:g}u"
+
+
+class Mos:
+    """One MOS PCell with its active's lower left corner at (x, y); strips are the x of its source/drain strips."""
+
+    def __init__(self, kind, w, l, ng, x, y):
+        cell = pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
+        d = ly.dbu
+        m1 = cell.begin_shapes_rec(ly.layer(8, 0))
+        strips, gates = set(), set()
+        while not m1.at_end():
+            b = m1.shape().bbox()
+            strips.add(round(x + (b.left + b.right) / 2 * d, 3))
+            m1.next()
+        po = cell.begin_shapes_rec(ly.layer(5, 0))
+        while not po.at_end():
+            b = po.shape().bbox()
+            gates.add((round(x + b.left * d, 3), round(x + b.right * d, 3)))
+            po.next()
+        self.strips, self.gates = sorted(strips), sorted(gates)
+        self.x0, self.y0, self.x1 = x, y, self.strips[-1] + 0.15
+        self.y1 = y + w / ng
+        for s in self.strips:  # widen each strip's Metal1 so that a Via1 lands on it
+            rect("Metal1", s - SW / 2, self.y0, s + SW / 2, self.y1)
+
+
+def gate_contacts(gx1, gx2, edge, side, cx1=None, cx2=None):
+    """Extend a gate beyond the active edge (side +1 up, -1 down) and put a row of contacts on it,
+    within [cx1, cx2]. Returns (y of the contact row, x of the first and last contact)."""
+    rect("GatPoly", gx1, edge, gx2, edge + side * 0.44)
+    cx1 = gx1 + 0.07 if cx1 is None else cx1
+    cx2 = gx2 - 0.07 if cx2 is None else cx2
+    n = max(1, int((cx2 - cx1 - 0.16) / 0.34 + 1e-6) + 1)
+    start = snap((cx1 + cx2) / 2 - (0.16 + 0.34 * (n - 1)) / 2)
+    yc = edge + side * 0.29
+    for i in range(n):
+        x = start + 0.34 * i
+        rect("Cont", x, yc - 0.08, x + 0.16, yc + 0.08)
+    return yc, start + 0.08, start + 0.34 * (n - 1) + 0.08
+
+
+def gate_bus(dev, side, extra=()):
+    """Contacts on every gate of dev on one side, joined by a Metal1 bus; returns the bus's y."""
+    edge = dev.y1 if side > 0 else dev.y0
+    xs = list(extra)
+    for gx1, gx2 in dev.gates:
+        yc, a, b = gate_contacts(gx1, gx2, edge, side)
+        xs += [a, b]
+    rect("Metal1", min(xs) - 0.15, yc - 0.11, max(xs) + 0.15, yc + 0.11)
+    return yc
+
+
+def strip_to(dev, strip, y):
+    """Extend a strip's Metal1 from the active to y (a gate bus or a tie)."""
+    edge = dev.y1 if y > dev.y1 else dev.y0
+    rect("Metal1", strip - SW / 2, edge, strip + SW / 2, y)
+
+
+def dummy_strap(dev, side, tie_y):
+    """Short a dummy: gate, both strips and the tie at tie_y on one Metal1 strap."""
+    edge = dev.y1 if side > 0 else dev.y0
+    yc, a, b = gate_contacts(dev.gates[0][0], dev.gates[0][1], edge, side)
+    rect("Metal1", dev.strips[0] - SW / 2, yc - 0.11, dev.strips[-1] + SW / 2, yc + 0.11)
+    for s in dev.strips:
+        strip_to(dev, s, tie_y)
+
+
+def ptap(x1, x2, y, vertical=False):
+    """Substrate tie strip 0.78 um wide from x1 to x2 (or y1 to y2 when vertical), with a Metal1 line on it."""
+    if vertical:
+        pcell("ptap1", {"w": um(round(x2 - x1, 3)), "l": "0.78u"}, y + 0.78, x1, rot=90)
+        rect("Metal1", y + 0.09, x1, y + 0.69, x2)
+    else:
+        pcell("ptap1", {"w": um(round(x2 - x1, 3)), "l": "0.78u"}, x1, y)
+        rect("Metal1", x1, y + 0.09, x2, y + 0.69)
+
+
+def ntap(x1, x2, y):
+    """N-well tie 1 um wide (NBL.a) from x1 to x2 with its Metal1 over the whole length; returns its centre y."""
+    pcell("ntap1", {"w": um(round(x2 - x1, 3)), "l": "1u"}, x1, y)
+    rect("Metal1", x1 + 0.08, y + 0.03, x2 - 0.08, y + 0.97)
+    return y + 0.5
+
+
+# ---------------------------------------------------------------- the rows
+
+def units(name):
+    """A matched device drawn as 2-finger units: (number of units, unit width, l)."""
+    d = DEV[name]
+    assert d["ng"] % 2 == 0, f"{name}: units of two fingers need an even ng"
+    return d["ng"] // 2, round(2 * d["w"] / d["ng"], 4), d["l"]
+
+
+def pair_row(x0, y0):
+    """Input pair xm1 (A, gate inn, drain trim_a) and xm2 (B, gate inp, drain trim_b) in their cs well.
+    Returns the points that the wiring between rows needs."""
+    n, wu, l = units("xm1")
+    assert units("xm2") == (n, wu, l) and n % 2 == 0, "the pair's units must match and split evenly"
+    assert l >= 1.5, "each row of the pair takes half of every gate for its contacts: l must be 1.5 um or more"
+    wf = wu / 2
+    tap_lo = y0                     # bottom n-well tie
+    yb = tap_lo + 2.0               # row B (BAAB..)
+    ya = yb + wf + 1.6              # row A (ABBA..)
+    tap_hi = ya + wf + 1.0          # top n-well tie
+    # ABBA ABBA .. on row A and the complement on row B: every column holds one A and one B
+    seq_a = ["AB"[(k + 1) // 2 % 2] for k in range(n)]
+    seq_b = ["B" if s == "A" else "A" for s in seq_a]
+    rows = {}
+    for row, yr, seq in (("A", ya, seq_a), ("B", yb, seq_b)):
+        left = Mos("pmos", wf, l, 1, x0, yr)                 # dummy finger
+        pitch = 2 * (left.strips[1] - left.strips[0])
+        x = left.strips[1] - 0.15                            # units share their end (source) strips
+        devs = []
+        for k, s in enumerate(seq):
+            devs.append((s, Mos("pmos", wu, l, 2, x + k * pitch, yr)))
+        right = Mos("pmos", wf, l, 1, x + n * pitch, yr)
+        rows[row] = (left, devs, right, yr)
+    x_end = rows["A"][2].x1
+    # the cs wiring: every source strip to its row's outer n-well tie, dummies strapped to it
+    tie_lo = ntap(x0 - 1.4, x_end + 1.4, tap_lo)
+    tie_hi = ntap(x0 - 1.4, x_end + 1.4, tap_hi)
+    rect("NWell", x0 - 1.64, tap_lo - 0.24, x_end + 1.64, tap_hi + 1.24)
+    for row, (left, devs, right, yr) in rows.items():
+        side, tie = (1, tie_hi) if row == "A" else (-1, tie_lo)
+        dummy_strap(left, side, tie)
+        dummy_strap(right, side, tie)
+        for s, dev in devs:
+            for strip in (dev.strips[0], dev.strips[2]):
+                strip_to(dev, strip, tie)
+    # drains on Metal2 tracks over each row: row A has trim_a low, row B mirrors it
+    tracks = {}
+    for row, (left, devs, right, yr) in rows.items():
+        lo, hi = yr + 0.3 * wf, yr + 0.7 * wf
+        ys = {"A": lo, "B": hi} if row == "A" else {"A": hi, "B": lo}
+        for s, dev in devs:
+            via(dev.strips[1], ys[s], 1, 2)
+        tracks[row] = ys
+    # gates: row A contacts on the left half of each gate, row B on the right half; bus inn just
+    # under row A, bus inp just over row B; a gate's near bus by a via on its pad, the far one by a stub
+    y_inn, y_inp = ya - 0.29, yb + wf + 0.29
+    for row, (left, devs, right, yr) in rows.items():
+        for s, dev in devs:
+            for gx1, gx2 in dev.gates:
+                mid = (gx1 + gx2) / 2
+                cx1, cx2 = (gx1 + 0.1, mid - 0.25) if row == "A" else (mid + 0.25, gx2 - 0.1)
+                edge, side = (ya, -1) if row == "A" else (yb + wf, 1)
+                yc, a, b = gate_contacts(gx1, gx2, edge, side, cx1, cx2)
+                xc = snap((a + b) / 2)
+                target = y_inn if s == "A" else y_inp
+                rect("Metal1", min(a - 0.13, xc - 0.21), yc - 0.11, max(b + 0.13, xc + 0.21), yc + 0.11)
+                if abs(target - yc) > 0.01:     # the far bus: a stub across the other row's pads
+                    vwire("Metal1", xc, yc, target, 0.29)
+                via(xc, target, 1, 2, bottom_pad=False)
+    x_bus0, x_bus1 = rows["A"][0].x0 - 0.2, x_end + 0.2
+    hwire("Metal2", x_bus0, x_bus1, y_inn)
+    hwire("Metal2", x_bus0, x_bus1, y_inp)
+    label("inn", "Metal2", x_bus0 + 0.3, y_inn)
+    label("inp", "Metal2", x_bus0 + 0.3, y_inp)
+    return {"x0": x0, "x1": x_end, "tracks": tracks, "tie_lo": tie_lo, "tie_hi": tie_hi, "top": tap_hi + 1.24,
+            "bottom": tap_lo - 0.24, "rows": rows}
+
+
+def vdd_row(xs, y0):
+    """xm5 (drain cs), xm7 (out), xm13 (vcn), xm12 (gz): sources to the vdd tie below, gates on one vbp bus above.
+    xs: left x of xm5. Returns the devices and their drain track heights."""
+    tie_y = y0
+    ybase = y0 + 2.1
+    hmax = max(DEV[n]["w"] / DEV[n]["ng"] for n in ("xm5", "xm7", "xm13", "xm12"))
+    ytop = ybase + hmax
+    devs, x = {}, xs
+    for name in ("xm5", "xm7", "xm13", "xm12"):
+        d = DEV[name]
+        wf = d["w"] / d["ng"]
+        devs[name] = Mos("pmos", d["w"], d["l"], d["ng"], x, ytop - wf)   # tops aligned under one gate bus
+        x = devs[name].x1 + 1.5
+    first, last = devs["xm5"].x0, devs["xm12"].x1
+    tie = ntap(first - 1.0, last + 1.0, tie_y)
+    for dev in devs.values():
+        for s in dev.strips[0::2]:
+            strip_to(dev, s, tie)
+    ybus = None
+    for dev in devs.values():
+        ybus = gate_bus(dev, 1)
+    rect("Metal1", devs["xm5"].gates[0][0], ybus - 0.11, devs["xm12"].gates[-1][1], ybus + 0.11)
+    hmin = min(DEV[n]["w"] / DEV[n]["ng"] for n in ("xm5", "xm7", "xm13", "xm12"))
+    tracks = {net: ytop - hmin + (i + 0.5) * hmin / 4 for i, net in enumerate(("cs", "out", "vcn", "gz"))}
+    for name, net in (("xm5", "cs"), ("xm7", "out"), ("xm13", "vcn"), ("xm12", "gz")):
+        for s in devs[name].strips[1::2]:
+            via(s, tracks[net], 1, 2)
+    rect("NWell", first - 1.24, tie_y - 0.24, last + 1.24, ytop + 0.31)
+    label("vbp", "Metal1", (first + last) / 2, ybus, 0.2)
+    label("vdd", "Metal1", first, tie)
+    return {"devs": devs, "tracks": tracks, "top": ytop + 0.44, "tie": tie, "x1": last}
+
+
+def load_rows(x0, y0):
+    """xm3 (A: sy, trim_a) and xm4 (B: sx, trim_b), both gated by trim_a, in two rows ABAB.. over BABA..,
+    dummies at the ends tied to the substrate-tie strips above and below. Gates of both rows meet in the
+    middle on one poly bridge per column and one Metal1 bus."""
+    n, wu, l = units("xm3")
+    assert units("xm4") == (n, wu, l) and n % 2 == 0
+    wf = wu / 2
+    y2 = y0
+    y1 = y2 + wf + 1.2
+    rows = {}
+    for row, yr in (("L1", y1), ("L2", y2)):
+        left = Mos("nmos", wf, l, 1, x0, yr)
+        x = left.x1 + 0.8
+        devs = []
+        for k in range(n):
+            kind = "AB"[(k + (row == "L2")) % 2]
+            dev = Mos("nmos", wu, l, 2, x, yr)
+            devs.append((kind, dev))
+            x = dev.x1 + 0.8
+        right = Mos("nmos", wf, l, 1, x, yr)
+        rows[row] = (left, devs, right, yr)
+    ymid = y2 + wf + 0.6
+    xs = []
+    for kind, dev in rows["L1"][1]:
+        for gx1, gx2 in dev.gates:
+            rect("GatPoly", gx1, y2 + wf, gx2, y1)
+            n_c = max(1, int((gx2 - gx1 - 0.14 - 0.16) / 0.34) + 1)
+            start = snap((gx1 + gx2) / 2 - (0.16 + 0.34 * (n_c - 1)) / 2)
+            for i in range(n_c):
+                rect("Cont", start + 0.34 * i, ymid - 0.08, start + 0.34 * i + 0.16, ymid + 0.08)
+            xs += [start, start + 0.34 * (n_c - 1) + 0.16]
+    tracks = {}
+    for row, (left, devs, right, yr) in rows.items():
+        ys = {net: yr + (i + 1) * wf / 5 for i, net in enumerate(("sy", "sx", "trim_a", "trim_b"))}
+        for kind, dev in devs:
+            src, drn = ("sy", "trim_a") if kind == "A" else ("sx", "trim_b")
+            via(dev.strips[0], ys[src], 1, 2)
+            via(dev.strips[2], ys[src], 1, 2)
+            via(dev.strips[1], ys[drn], 1, 2)
+        tracks[row] = ys
+    return {"rows": rows, "tracks": tracks, "ymid": ymid, "xs": (min(xs), max(xs)), "x1": rows["L1"][2].x1,
+            "top": y1 + wf, "bottom": y2}
+
+
+def resistor(name, x, y):
+    """An rppd lying along x from x, its body at y..y+w; returns the x of its left and right Metal1 pads."""
+    d = DEV[name]
+    pcell("rppd", {"w": um(d["w"]), "l": um(d["l"]), "b": d["b"]}, x + d["l"] + 0.61, y, rot=90)
+    return x + 0.33, x + d["l"] + 0.61 + 0.28, y + d["w"] / 2
+
+
+def second_stage(x0, x1, y0):
+    """xm14, xm6c, xm6, the replica xm10, xm11 and the nulling device xmz from x = max(x0, x1),
+    bottoms on one line, gates above."""
+    devs, x = {}, snap(max(x0, x1))
+    for name in ("xm14", "xm6c", "xm6", "xm10", "xm11", "xmz"):
+        d = DEV[name]
+        wf = d["w"] / d["ng"]
+        yb = y0 if name not in ("xm11", "xmz") else y0 + max(0.0, DEV["xm6"]["w"] / DEV["xm6"]["ng"] - wf)
+        devs[name] = Mos("nmos", d["w"], d["l"], d["ng"], x, yb)
+        x = devs[name].x1 + 1.0
+    return devs
+
+
+def mim(x1, y1):
+    """The Miller MIM with its Metal5 (bottom plate, out) lower left corner at (x1, y1); returns its plates' boxes."""
+    d = DEV["xcc"]
+    pcell("cmim", {"w": um(d["w"]), "l": um(d["l"])}, x1 + 0.6, y1 + 0.6)
+    return x1, y1, x1 + d["w"] + 1.2, y1 + d["l"] + 1.2
+
+
+# ---------------------------------------------------------------- the core
+
+def build():
+    xm = 2.6                                     # left edge of the rows inside the ring
+    # bottom band: resistors and the second stage
+    y_r = 2.0
+    rb = resistor("xrb", xm, y_r)
+    r4 = resistor("xr4", xm + 1.5, y_r + 2.0)
+    r3 = resistor("xr3", xm, y_r + 4.0)
+    t0 = rb[2]                                   # Metal2 level of sc, n6, cz
+    ys = t0 - 0.9                                # bottom of the second stage's actives
+    t1 = ys + 1.9                                # Metal2 level of out, r10, trim_b
+    h = {n: DEV[n]["w"] / DEV[n]["ng"] for n in ("xm14", "xm6c", "xm6", "xm10", "xm11", "xmz")}
+    h_short = max(h[n] for n in ("xm6", "xm10", "xm11", "xmz"))
+    y_s2 = snap(ys + max(max(h.values()) + 1.2, h_short + 2.5))    # clear of the gate buses and runs
+    # loads
+    loads = load_rows(xm, y_s2 + 0.78 + 1.4)
+    # vdd row, pair
+    y_s1 = loads["top"] + 1.4
+    y_vdd = y_s1 + 0.78 + 1.5
+    # the pair is centred on the tail
+    n, wu, l = units("xm1")
+    pair_x0 = 5.0
+    pair_w = (n + 1) * 2 * (l + 0.38) + 0.3          # the PCell's finger pitch is l + 0.38 um
+    xm5_w = DEV["xm5"]["ng"] * (DEV["xm5"]["l"] + 0.38) + 0.3
+    vdd = vdd_row(snap(pair_x0 + pair_w / 2 - xm5_w / 2), y_vdd)
+    pair = pair_row(pair_x0, vdd["top"] + 2.6 + 0.24)
+    # columns: trim_a left of the pair, cs on both sides, trim_b right; out, vcn, gz right of the vdd row
+    x_ta = 3.0
+    x_csl, x_csr = pair["x0"] - 0.8, pair["x1"] + 0.8
+    x_tb = pair["x1"] + 2.0
+    x_out = max(vdd["x1"] + 2.2, x_tb + 1.2)
+    x_vcn, x_gz = x_out + 1.2, x_out + 2.4
+    # the second stage right of the resistors and the columns
+    ss = second_stage(max(rb[1], r3[1], r4[1]) + 3.9, x_gz + 1.9, ys)
+    x_jog = ss["xmz"].x1 + 0.6
+    mim_w = DEV["xcc"]["w"] + 1.2
+    W = snap(max(loads["x1"] + 3.2, pair["x1"] + 3.2, x_jog + 3.5, max(x_gz, x_tb) + 1.0 + mim_w + 3.2))
+    y_s2 = loads["bottom"] - 1.4 - 0.78
+    y_mim_top = pair["top"]
+    H = snap(pair["top"] + 1.5)
+    # ----- ring and strips (vss)
+    ptap(0, W, 0)
+    ptap(0, W, H - 0.78)
+    ptap(1.2, H - 1.2, 0, vertical=True)
+    ptap(1.2, H - 1.2, W - 0.78, vertical=True)
+    rect("Metal1", 0.09, 0.09, 0.69, H - 0.09)
+    rect("Metal1", W - 0.69, 0.09, W - 0.09, H - 0.09)
+    ptap(1.2, W - 1.2, y_s2)
+    ptap(1.2, W - 1.2, y_s1)
+    rect("Metal1", 0.09, y_s2 + 0.09, W - 0.09, y_s2 + 0.69)
+    rect("Metal1", 0.09, y_s1 + 0.09, W - 0.09, y_s1 + 0.69)
+    label("vss", "Metal1", 0.39, H / 2)
+    vss_lo, vss_s2, vss_s1 = 0.39, y_s2 + 0.39, y_s1 + 0.39
+    # ----- resistors: left pads to the ring
+    for r in (rb, r4, r3):
+        rect("Metal1", 0.09, r[2] - 0.15, r[0] + 0.15, r[2] + 0.15)
+    # ----- load dummies to the strips, load gate bus to trim_a
+    for row, (left, devs, right, yr) in loads["rows"].items():
+        side, tie = (1, vss_s1) if row == "L1" else (-1, vss_s2)
+        dummy_strap(left, side, tie)
+        dummy_strap(right, side, tie)
+    rect("Metal1", x_ta - 0.145, loads["ymid"] - 0.11, loads["xs"][1] + 0.05, loads["ymid"] + 0.11)
+    via(x_ta, loads["ymid"], 1, 3, bottom_pad=False)
+    # ----- columns of the pair
+    for x in (x_csl, x_csr):
+        via(x, pair["tie_hi"], 1, 3)
+        via(x, pair["tie_lo"], 1, 3)
+        vwire("Metal3", x, pair["tie_hi"], vdd["tracks"]["cs"])
+        via(x, vdd["tracks"]["cs"], 2, 3)
+    hwire("Metal2", x_csl, x_csr, vdd["tracks"]["cs"])
+    for row in ("A", "B"):
+        ta, tb = pair["tracks"][row]["A"], pair["tracks"][row]["B"]
+        hwire("Metal2", x_ta, pair["x1"] - 0.5, ta)
+        hwire("Metal2", pair["x0"] + 0.5, x_tb, tb)
+        via(x_ta, ta, 2, 3)
+        via(x_tb, tb, 2, 3)
+    ya_hi = max(pair["tracks"]["A"]["A"], pair["tracks"]["B"]["A"])
+    yb_hi = max(pair["tracks"]["A"]["B"], pair["tracks"]["B"]["B"])
+    # ----- load tracks
+    xl0, xl1 = loads["rows"]["L1"][0].x1, loads["rows"]["L1"][2].x0
+    x_sy, x_sx = r3[1], r4[1]
+    for row in ("L1", "L2"):
+        tr = loads["tracks"][row]
+        hwire("Metal2", x_ta, xl1, tr["trim_a"])
+        via(x_ta, tr["trim_a"], 2, 3)
+        hwire("Metal2", xl0, xl1, tr["trim_b"])
+        via(x_tb, tr["trim_b"], 2, 3)
+        hwire("Metal2", xl0, xl1, tr["sy"])
+        via(x_sy, tr["sy"], 2, 3)
+        hwire("Metal2", xl0, xl1, tr["sx"])
+        via(x_sx, tr["sx"], 2, 3)
+    vwire("Metal3", x_ta, loads["tracks"]["L2"]["trim_a"], ya_hi)
+    label("trim_a", "Metal3", x_ta, loads["ymid"])
+    via(x_sy, r3[2], 1, 3)
+    vwire("Metal3", x_sy, r3[2], loads["tracks"]["L1"]["sy"])
+    via(x_sx, r4[2], 1, 3)
+    vwire("Metal3", x_sx, r4[2], loads["tracks"]["L1"]["sx"])
+    # ----- second stage
+    d = ss
+    # sc: xrb to xm14's source
+    via(rb[1], t0, 1, 2)
+    hwire("Metal2", rb[1], d["xm14"].strips[0], t0)
+    via(d["xm14"].strips[0], t0, 1, 2)
+    # vss sources down to the ring
+    for name in ("xm6", "xm10"):
+        for s in d[name].strips[0::2]:
+            strip_to(d[name], s, vss_lo)
+    # n6
+    n6 = d["xm6c"].strips[0::2] + d["xm6"].strips[1::2]
+    for s in n6:
+        via(s, t0, 1, 2)
+    hwire("Metal2", min(n6), max(n6), t0)
+    # r10
+    r10 = d["xm10"].strips[1::2] + d["xm11"].strips[0::2]
+    for s in r10:
+        via(s, t1, 1, 2)
+    hwire("Metal2", min(r10), max(r10), t1)
+    # diodes: drains up to their gate buses
+    buses = {}
+    diodes = ("xm14", "xm10", "xm11")
+    for name in ("xm14", "xm6c", "xm6", "xm10", "xm11", "xmz"):
+        extra = d[name].strips[1::2] if name in diodes else ()
+        buses[name] = gate_bus(d[name], 1, extra)
+    for name in diodes:
+        for s in d[name].strips[1::2]:
+            strip_to(d[name], s, buses[name] + 0.11)
+    # gz: xm11 and xmz share a bus
+    rect("Metal1", d["xm11"].gates[0][0], buses["xm11"] - 0.11, d["xmz"].gates[-1][1], buses["xmz"] + 0.11)
+    assert abs(buses["xm11"] - buses["xmz"]) < 1e-6
+    # out: xm6c drains on t1, xm7 drains on the vdd row's track
+    outs = d["xm6c"].strips[1::2]
+    for s in outs:
+        via(s, t1, 1, 2)
+    hwire("Metal2", x_out, max(outs), t1)
+    via(x_out, t1, 2, 3)
+    hwire("Metal2", min(vdd["devs"]["xm7"].strips), x_out, vdd["tracks"]["out"])
+    via(x_out, vdd["tracks"]["out"], 2, 3)
+    # vcn: xm13's drain, xm14's and xm6c's gate buses
+    hwire("Metal2", min(vdd["devs"]["xm13"].strips), x_vcn, vdd["tracks"]["vcn"])
+    via(x_vcn, vdd["tracks"]["vcn"], 2, 3)
+    rect("Metal1", x_vcn - 0.145, buses["xm14"] - 0.11, d["xm14"].x1, buses["xm14"] + 0.11)
+    via(x_vcn, buses["xm14"], 1, 3, bottom_pad=False)
+    via(x_vcn, buses["xm6c"], 2, 3)
+    xg6c = snap(sum(d["xm6c"].gates[0]) / 2)
+    hwire("Metal2", x_vcn, xg6c, buses["xm6c"])
+    via(xg6c, buses["xm6c"], 1, 2, bottom_pad=False)
+    vwire("Metal3", x_vcn, buses["xm14"], vdd["tracks"]["vcn"])
+    # gz and trim_b runs above the short devices
+    y_short = max(buses[n] for n in ("xm6", "xm10", "xm11", "xmz"))
+    y_gz, y_tb = y_short + 0.9, y_short + 1.5
+    hwire("Metal2", min(vdd["devs"]["xm12"].strips), x_gz, vdd["tracks"]["gz"])
+    via(x_gz, vdd["tracks"]["gz"], 2, 3)
+    vwire("Metal3", x_gz, y_gz, vdd["tracks"]["gz"])
+    via(x_gz, y_gz, 2, 3)
+    xg = snap((d["xm11"].gates[0][0] + d["xm11"].gates[0][1]) / 2)
+    hwire("Metal2", x_gz, xg, y_gz)
+    via(xg, buses["xm11"], 1, 3, bottom_pad=False)
+    vwire("Metal3", xg, buses["xm11"], y_gz)
+    via(xg, y_gz, 2, 3)
+    # trim_b: the pair's column down to the run, to xm6's gate and xmz's drain
+    vwire("Metal3", x_tb, y_tb, yb_hi)
+    via(x_tb, y_tb, 2, 3)
+    hwire("Metal2", x_tb, x_jog, y_tb)
+    xg6 = snap((d["xm6"].gates[0][0] + d["xm6"].gates[0][1]) / 2)
+    via(xg6, buses["xm6"], 1, 3, bottom_pad=False)
+    vwire("Metal3", xg6, buses["xm6"], y_tb)
+    via(xg6, y_tb, 2, 3)
+    via(d["xmz"].strips[1], t1, 1, 2)
+    hwire("Metal2", d["xmz"].strips[1], x_jog, t1)
+    via(x_jog, t1, 2, 3)
+    vwire("Metal3", x_jog, t1, y_tb)
+    via(x_jog, y_tb, 2, 3)
+    label("trim_b", "Metal3", x_tb, (y_tb + yb_hi) / 2)
+    # ----- Miller MIM, top right; cz from xmz's source, out to the bottom plate
+    x_cz = W - 2.0
+    m = mim(x_cz - 1.2 - (DEV["xcc"]["w"] + 1.2), y_mim_top - DEV["xcc"]["l"] - 1.2)
+    via(d["xmz"].strips[0], t0, 1, 2)
+    hwire("Metal2", d["xmz"].strips[0], x_cz, t0)
+    via(x_cz, t0, 2, 3)
+    y_cz = (m[1] + m[3]) / 2
+    vwire("Metal3", x_cz, t0, y_cz)
+    via(x_cz, y_cz, 3, 5)
+    rect("Metal5", x_cz - 0.5, y_cz - 0.5, x_cz + 0.5, y_cz + 0.5)
+    rect("TopVia1", x_cz - 0.21, y_cz - 0.21, x_cz + 0.21, y_cz + 0.21)
+    rect("TopMetal1", m[2] - 4.0, y_cz - 0.82, x_cz + 0.82, y_cz + 0.82)
+    y_ob = m[1] + 2.0
+    vwire("Metal3", x_out, t1, max(y_ob, vdd["tracks"]["out"]))
+    via(x_out, y_ob, 3, 5)
+    rect("Metal5", x_out - 0.5, y_ob - 0.5, m[0] + 1.0, y_ob + 0.5)
+    label("out", "Metal3", x_out, (t1 + vdd["tracks"]["out"]) / 2)
+    return W, H
+
+
+if __name__ == "__main__":
+    W, H = build()
+    out = os.path.join(ROOT, "build", "gds", "ota_core.gds")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    ly.write(out)
+    print(f"wrote {os.path.relpath(out, ROOT)}: {W:.2f} x {H:.2f} um = {W * H:.0f} um2")
