@@ -65,7 +65,7 @@ crossings: build
 	mkdir -p build/crossings
 	sed 's#^include = .*#include = "build/crossings/crossings.limits.toml"#' signoff/sonzero.toml > build/crossings/crossings.toml
 	cat signoff/sonzero.limits.toml benches/crossings.toml > build/crossings/crossings.limits.toml
-	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 4
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 7
 
 # the kit's rules LU.b and wide-metal spacing, measured on the drawn core
 .PHONY: rules

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. The table keeps each finding with the fix and the bench or run that now covers it. Figures come from the schematic runs named in the last column.
+The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +26,17 @@ The plan was reviewed against the specification before any design work, by readi
      - The mirror-pole rule and the load flicker cannot both be met with plain loads.
      - serious
      - rppd degeneration of about 36 kOhm, 1200 um2 loads, and the doublet placed far below the crossover with Cc = 1.5 pF.
-     - ``loop`` prints doublet_mhz (0.52 to 0.60 MHz against a crossover of 5.9 to 8.8 MHz), ``closed_loop`` prints noise_load_uvrms.
+     - The first circuit's ``loop`` runs on the schematic put the doublet at 0.52 to 0.60 MHz against a crossover of 5.9 to 8.8 MHz. Since the core is extracted, ``loop`` prints phase_margin_deg and gain_margin_db only, because the extraction names its devices finger by finger and the device probes behind doublet_mhz no longer resolve. ``closed_loop`` prints noise_load_uvrms, grouped by each device's nets.
    * - R4
      - The trim and stability budgets assumed two values of gm1.
      - serious
-     - One gm1 from a weak-inversion pair sets both. The unit current was then set from the measured gm1 (10 to 20 nA over the corners, a step of 0.15 to 0.24 mV).
-     - ``loop`` prints gm1_us beside unity_gain_mhz, ``trim`` prints largest_step_mv and smallest_step_mv.
+     - One gm1 from a weak-inversion pair sets both. The unit current is a fixed share of the tail current with a 1/T correction (8.4 to 11.1 nA over the corners), so the step is 0.136 to 0.149 mV.
+     - ``trim`` prints largest_step_mv, smallest_step_mv and mean_step_mv at four corners; ``loop`` prints unity_gain_mhz on the extracted core.
    * - R5
      - The final half step of the SAR cannot tell which of two straddling codes is nearer.
      - serious
-     - The step is dropped and the residual budgeted as one full step.
-     - ``calibration`` runs four seeds at four corners in CI (offset_mv).
+     - The step is dropped. The residual is held within half a step by the search cell instead (R13).
+     - ``calibration`` runs four seeds at four corners in CI (offset_mv); ``trim`` prints the residual's two ends around one code boundary.
    * - R6
      - The trim bench cannot read 4 mV through the gain of 100, as the output clips.
      - serious
@@ -51,16 +51,56 @@ The plan was reviewed against the specification before any design work, by readi
      - d_cosim starts its outputs at zero, and an asynchronous reset from time zero acts only at the first edge.
      - minor
      - Benches hold rst_n low across three rising edges. The calibration bench prints the code before cal_en and fails its run when the comparator is not at a rail at a sampling edge.
-     - ``calibration`` prints code_before and unresolved. The Icarus reset test is not built yet and is listed as pending.
+     - ``calibration`` prints code_before and unresolved. The Icarus reset test is not built yet and is listed in ``signoff/pending``.
    * - R9
-     - A held trim code drifts as the patch warms. The trim current is fixed while gm1 falls as 1/T, and the unit current also rises with temperature, so a code that trims 4 mV at 20 C is 0.36 mV off at 35 C at tt and 0.40 mV off at the slow corners.
+     - A held trim code drifts as the patch warms. The pair's gm1 falls as 1/T while the first circuit's unit current was fixed, so a code that trims 4 mV at 20 C was 0.36 mV off at 35 C at tt and 0.40 mV off at the slow corners.
      - serious
-     - Not fixed yet. The unit current must follow gm1 over temperature. Until then the host must calibrate again after a change of a few kelvin.
-     - ``trim`` prints drift_15k_mv, held to the project's row trim_drift (0.16 mV), which is pending.
+     - The unit current is a share of the tail current, taken through an NMOS divider whose diodes' sources are lifted by about 30 mV in rppd. The divider's outputs then run at nearly exp(V/UT) times the diodes' density, a gain that falls with temperature as gm1 does. Three attempts are recorded in ``doc/failures.md``.
+     - ``trim`` prints drift_15k_mv under the project's row trim_drift (0.16 mV), now met: 0.036 mV at tt and 0.046 mV at slow_hot (``signoff sim signoff/sonzero.toml trim`` at each corner, extracted core).
    * - R10
      - The plan's one configuration is of kind models, which judges schematics, so a drawn core with an LVS mismatch or wiring that costs phase margin would still pass pm and ugb.
      - serious
-     - The OTA core, once drawn, gets its own configuration of kind analog with the locked pm and ugb rows on its extracted netlist. Not built yet.
-     - Listed as pending (the core's layout and its analog configuration).
+     - ``signoff/ota_core.toml`` of kind analog includes the locked ``signoff/ota_core.limits.toml`` and runs ``loop`` on the extracted core. ``signoff/sonzero.toml`` gives ``ota_core`` its layout key, so every whole-circuit bench simulates the extraction.
+     - ``signoff run signoff/ota_core.toml`` in CI (DRC, LVS, pm and ugb extracted at four corners).
+   * - R11
+     - Once the core is drawn, the planted replica fault patches only the netlist, every bench simulates the extraction of the unchanged GDS, and the fault is no longer caught.
+     - serious
+     - ``layout/ota_core.py`` reads every device's size from ``netlist/ota_core.spice``, and the fault has ``build = "make layout"``. The model-moving fault will go into a block that stays schematic.
+     - The faults check of ``signoff run signoff/sonzero.toml`` (replica_ratio, pm on the rebuilt extraction).
+   * - R12
+     - The model could not see any offset spread, since signoff's header loads mismatch only for rows with samples.
+     - serious
+     - The model's offset decks are to load the kit's mismatch section themselves, each with its own seed, and a zero spread is to fail. The model is not built yet.
+     - Listed in ``signoff/pending`` (model).
+   * - R13
+     - The offset budget's total was wrong, and a carry step of 1.5 steps at three sigma leaves a full-step residual beyond the stretch bar.
+     - serious
+     - A search cell moves the search threshold by half a step. The unit current is a share of the tail current, and the units are 1 by 32 um (32 um2), so the step from 31 to 32 stays near one step.
+     - ``trim`` prints carry_ratio under the project's row trim_carry (1.2, four seeds at tt) and the residual's two ends; ``calibration`` offset_fine at four corners and four seeds.
+   * - R14
+     - ``xm10`` is one 2.5 um finger while ``xm6`` had 5 um fingers, so a floorplan with equal fingers fails LVS on size.
+     - minor
+     - ``xm6`` is eight fingers of 2.5 um.
+     - LVS of the drawn core in ``signoff run signoff/ota_core.toml``.
+   * - R15
+     - A substrate-tie ring alone leaves the NMOS rows more than 20 um from a tie (LU.b).
+     - minor
+     - A substrate-tie strip between the PMOS and NMOS halves, and one under the load rows.
+     - ``make rules`` in CI (worst N+ to tie distance 11.4 um), and the planted fault tie_strip of ``signoff/ota_core.toml``, which it catches. The kit's DRC deck passes that fault, which is listed in ``signoff/pending`` with a reason starting ``tool:``.
+   * - R16
+     - A Cc of 3 pF gives 3.0 MHz at slow_hot, because above the mirror doublet only gm1/2 reaches the output.
+     - minor
+     - Cc = 1.5 pF, as built.
+     - ``loop`` unity_gain_mhz on the extracted core at four corners.
+   * - R17
+     - A ``cal_en`` in the last strobe period reaches the synchroniser's output after FINISH and starts a new search.
+     - minor
+     - "Ignored" is defined by when the synchronised edge arrives, with a logic-bench case on each side. The logic bench is not built yet.
+     - Listed in ``signoff/pending`` (logic_bench).
+   * - R18
+     - With the search cell, the reset code carries up to 3/4 of a step of trim, so the offset before trim includes trim.
+     - minor
+     - The figure is reported as the offset at the reset code and is named so in the README.
+     - ``calibration`` offset_before_mv.
 
-The replica of the nulling resistor was left to the design. Its current source (``xm12``) keeps 0.21 V across it at slow_cold against 0.14 V of saturation voltage, as the ``loop`` bench prints (replica_headroom_v and replica_vdsat_v).
+The replica of the nulling resistor was left to the design. Its current source (``xm12``) keeps 0.21 V across it at slow_cold against 0.14 V of saturation voltage, from the first circuit's ``loop`` runs on the schematic. ``loop`` still prints replica_headroom_v on the extracted core.

@@ -22,7 +22,7 @@ INV_P = mos(1, 0.13)
 
 DIVIDER_IN = 48
 DIVIDER_OUT = 2
-UNIT_DIODES = 28
+UNIT_DIODES = 26
 DEGENERATION = "w=1u l=48u b=0"
 
 lines = [

@@ -3,7 +3,7 @@
 
 * unit reference
 * A copy of one tail finger feeds the divider, so the unit current is a share of the tail
-* current: 1/4, then 2/48 in NMOS, then 1/28 into unit diodes,
+* current: 1/4, then 2/48 in NMOS, then 1/26 into unit diodes,
 * times the gain of the NMOS outputs xmo0 and xmo1.
 * xrd lifts the sources of the NMOS diodes by about 30 mV (12 kOhm) with their bulk at vss, so
 * the outputs run at nearly exp(V/UT) times their density. That gain falls with temperature as
@@ -92,8 +92,6 @@ xmd22 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmd23 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd24 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd25 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd26 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmd27 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * bit 0, 1 units
 xinvn0 bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -26,7 +26,23 @@ With 10 kOhm of degeneration, the diode side of the mirror sat at 0.21 V while x
 
 ## Held trim code drifts with temperature
 
-A trim code that cancels a 4 mV offset at 20 C moves the offset by 0.36 mV at 35 C at tt and by 0.40 mV at the slow corners (`trim` bench, clean-clone CI run). Two effects add. The pair runs in weak inversion, so gm1 falls as 1/T while the trim current is fixed, and the unit current itself rose by about 20 % from 0 C to 70 C against the reference of the DAC (an operating-point check of the DAC and the OTA at tt). The project's row trim_drift (0.16 mV, the margin left by the offset budget) is not met and stays pending. The fix needs a unit current that scales with gm1, that is as 1/T, for example one taken from a gate-source voltage over an rppd resistor, whose temperature coefficient is close to -0.3 %/K.
+A trim code that cancelled a 4 mV offset at 20 C moved the offset by 0.36 mV at 35 C at tt and by 0.40 mV at the slow corners (`trim` bench, first clean-clone CI run). The pair runs in weak inversion, so gm1 falls as 1/T, while the first DAC's unit current was fixed and even rose by about 20 % from 0 C to 70 C against its reference. The project's row trim_drift holds it to 0.16 mV.
+
+Taking the unit current as a fixed share of the tail current left only the pair's n UT, 0.199 mV at tt and 0.203 mV at slow_hot (schematic). A 1/T correction then came from an NMOS divider in the DAC's reference whose diodes have their sources lifted by an rppd resistor, with their bulk at vss. Its outputs run at up to exp(V/UT) times the diodes' density, and that gain falls with temperature. Note that the correction comes from UT and not from the resistor. An operating point of a w = 1 um, l = 28 um rppd at 2.4 uA gave +0.017 %/K from 0 C to 70 C at tt, so the earlier guess here of -0.3 %/K was wrong.
+
+Three attempts, each read with `signoff sim signoff/sonzero.toml trim` at tt and slow_hot:
+
+1. 7.3 kOhm (17.6 mV) under 24 diodes of 2 by 4 um gave 0.113 mV at tt and 0.120 mV at slow_hot. The divider ran in moderate inversion, so its gain was 1.66 instead of exp(0.68) = 1.97.
+2. 12.4 kOhm (30 mV) with the divider at W/L = 1 and 100 nA a device, in weak inversion, gave 0.050 mV at tt and 0.059 mV at slow_hot. The one 4 um2 output device scaled every unit, so the mean step spread by 7 % (one sigma) over four seeds, and one seed reached only 3.81 mV at fast_cold.
+3. The same correction with 48 diodes and two outputs of 4 by 4 um (32 um2 of output) gave 0.036 mV at tt, 0.046 mV at slow_hot and slow_cold and 0.045 mV at fast_cold, with a mean-step spread of 1.3 %. Reach, steps, carry and supply all hold. This one is kept, and the row is met.
+
+## Trim divider ratio off by 28 % from its drain voltage
+
+The unit reference divides one tail finger's current in an NMOS mirror. Its output sat near 0.77 V while the diodes sat at 0.23 V, and it carried 313 nA instead of 244 nA at tt, even at L = 4 um. Cascodes at equal density on both sides fixed it, and the ratio of tail to unit current then held within 0.3 % over the corners.
+
+## Search residual on one side of zero
+
+At slow_hot, seed 2, the first circuit's calibration took an offset of 0.4 uV at the reset code to 0.296 mV (clean-clone CI run). A SAR with a sign comparator always ends on the code below the zero crossing, so the residual lay in (-1, 0] steps and a small offset could only get worse. The DAC now carries a search cell, one more unit that feeds trim_b while `short` is high and is dumped to vss afterwards. It lowers `out` by half a step during the search, so the held residual lies within half a step of zero. `trim` reads the residual's ends at -0.066 and +0.070 mV at tt, and `calibration` left at most 0.078 mV over four corners and four seeds (`signoff sim signoff/sonzero.toml calibration --corner C --samples 4`, extracted core).
 
 ## Comparator kickback moved its trip point by tens of millivolts
 
@@ -35,3 +51,15 @@ The first comparator in the whole circuit left 0.28 mV of offset at tt (seed 3) 
 ## Trim reach of 4.17 mV at slow_cold
 
 The first clean-clone CI run met the reach rows with 4.17 mV at slow_cold, only 4 % above the specification's 4 mV. The unit current is lowest at the slow process and the cold end, where gm1 is also highest. The NMOS divider in the DAC's local bias went from 4.5 to 4.2 (`xmdn1` 9 to 8.4 um). The reach at slow_cold is now 4.70 mV, and the largest step at fast_cold grew from 0.22 to 0.24 mV, which stays within the offset budget.
+
+## Device probes and noise groups lost on the extracted core
+
+Magic names the extracted core's devices X0 to X166, one for each finger, in an order that follows the drawing. The `loop` bench's probes such as `@n.xota.xm2.nsg13_lv_pmos[gm]` then fail the run, and the noise summary put the whole core under one group, with 0 uV for the pair and the loads. The `loop` bench now prints node voltages only (gm1, gm6, Rz gm6 and the doublet's frequency are no longer printed), and `benches/noise_shares.py` groups the core's devices by model and nets from the run's own cells file, which works on the schematic and on the extraction alike.
+
+## A tie strip left out passes the kit's DRC
+
+With the substrate-tie strip between the core's halves left out, N+ of the upper load row lies up to 22.6 um from a tie, and the kit's KLayout deck, as signoff runs it, still reports no error. Its LU.b form flags an N+ shape only when no part of it is within 20 um, and each load finger's diffusion reaches the strip under the rows. `layout/rules.py` measures every part of every N+ area, catches it, and runs in CI as `make rules`. The planted fault tie_strip keeps the case.
+
+## Trim reach of 3.99 mV at slow transistors with fast passives
+
+The first crossings run (`make crossings`, outside CI) put the tail-tracking DAC at ss, 1.08 V and 70 C with the resistors and MIM at their fast extreme. The trim reached 3.995 mV, under the specification's 4 mV. The DAC's 1/T correction scales the unit current as exp(I R / UT), and the kit's rppd is about 10 % low at this corner, so the correction gives less there than at the slow passives it was centred on. The unit mirrors now divide by 26 diodes instead of 28, 7.7 % more current a unit. The crossing reaches 4.30 mV (nominal devices; 4.40 to 4.48 mV over four seeds), and the largest step, 0.184 mV, stays within the offset budget. The crossing is kept as the corner slow_mos_fast_passives of `signoff/sonzero.toml`, so CI runs it at every bench.
