@@ -30,7 +30,7 @@ The plan was reviewed against the specification before any design work, by readi
    * - R4
      - The trim and stability budgets assumed two values of gm1.
      - serious
-     - One gm1 from a weak-inversion pair sets both. The unit current is a fixed share of the tail current with a 1/T correction (8.4 to 11.1 nA over the corners), so the step is 0.136 to 0.149 mV.
+     - One gm1 from a weak-inversion pair sets both. The unit current is a fixed share of the tail current with a 1/T correction (about 9 to 12 nA over the corners), so the mean step is 0.137 to 0.160 mV over the five corners of the clean-clone CI run at abe0dd5 (extracted core).
      - ``trim`` prints largest_step_mv, smallest_step_mv and mean_step_mv at four corners; ``loop`` prints unity_gain_mhz on the extracted core.
    * - R5
      - The final half step of the SAR cannot tell which of two straddling codes is nearer.
@@ -56,7 +56,7 @@ The plan was reviewed against the specification before any design work, by readi
      - A held trim code drifts as the patch warms. The pair's gm1 falls as 1/T while the first circuit's unit current was fixed, so a code that trims 4 mV at 20 C was 0.36 mV off at 35 C at tt and 0.40 mV off at the slow corners.
      - serious
      - The unit current is a share of the tail current, taken through an NMOS divider whose diodes' sources are lifted by about 30 mV in rppd. The divider's outputs then run at nearly exp(V/UT) times the diodes' density, a gain that falls with temperature as gm1 does. Three attempts are recorded in ``doc/failures.md``.
-     - ``trim`` prints drift_15k_mv under the project's row trim_drift (0.16 mV), now met: 0.036 mV at tt and 0.046 mV at slow_hot (``signoff sim signoff/sonzero.toml trim`` at each corner, extracted core).
+     - ``trim`` prints drift_15k_mv under the project's row trim_drift (0.16 mV), now met: 0.036 mV at tt, 0.046 mV at slow_hot and 0.072 mV at slow_mos_fast_passives in the clean-clone CI run at abe0dd5 (extracted core). The README states the recalibration rule that follows.
    * - R10
      - The plan's one configuration is of kind models, which judges schematics, so a drawn core with an LVS mismatch or wiring that costs phase margin would still pass pm and ugb.
      - serious

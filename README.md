@@ -20,48 +20,61 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit fba74f2, run on 2026-12-25. Every figure is from the schematic netlists (no layout is drawn yet), worst over the four corners and, where a row has samples, over four mismatch seeds. The run took 339 s of wall time on 8 cores. The longest single bench run was `function` at tt (207 s), and each `calibration` run took about 55 to 65 s.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit abe0dd5, run on 2026-12-25. Every bench simulates the OTA core from its C extraction (Magic, `parasitics = "c"`) and the other blocks from their schematic netlists, with the calibration logic in d_cosim where the row says so. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 27 min 4 s of wall time on 8 cores, which were shared with other simulations during the run. The longest single bench run was `function` at tt (1024 s), and each `calibration` run took 200 to 300 s.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| phase margin, unity feedback into 2 pF | at least 55 deg | 73.7 deg | fast_cold | schematic |
-| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.91 MHz | slow_hot | schematic |
-| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.75 to 40.11 dB | fast_cold, slow_hot | schematic |
-| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.81 uVrms | slow_hot | schematic (.noise) |
-| PSRR at 1 kHz (stretch) | at least 60 dB | 65.2 dB | slow_hot | schematic |
-| trim reach, each side | at least 4 mV | 4.70 mV | slow_cold | schematic |
-| offset after calibration | at most 0.5 mV | 0.296 mV | slow_hot, seed 2 | schematic with logic |
-| offset after calibration (stretch) | at most 0.2 mV | 0.296 mV, missed | slow_hot, seed 2 | schematic with logic |
-| offset before trim (reported) | none | 0.71 mV | | schematic with logic |
-| calibration time from enable | at most 300 us | 259.5 us | every corner | schematic with logic |
-| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.72 to 40.17 dB | fast_cold, slow_hot | schematic with logic |
-| gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | schematic with logic |
-| supply current | at most 180 uA | 79.4 uA | tt | schematic with logic (transient) |
-| held-code drift over 15 K (project row) | at most 0.16 mV | 0.40 mV, missed | slow_hot | schematic |
+| phase margin, unity feedback into 2 pF | at least 55 deg | 75.3 deg (75.3 to 89.4) | fast_cold | extracted core |
+| unity-gain bandwidth into 2 pF | at least 4 MHz | 6.42 MHz (6.42 to 9.16) | slow_hot | extracted core |
+| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.74 to 40.11 dB | slow_mos_fast_passives, slow_hot | extracted core |
+| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.77 uVrms | slow_hot | extracted core (.noise) |
+| PSRR at 1 kHz (stretch) | at least 60 dB | 65.6 dB | slow_hot | extracted core |
+| trim reach, each side | at least 4 mV | 4.30 mV | slow_mos_fast_passives | extracted core |
+| offset after calibration | at most 0.5 mV | 0.076 mV | slow_hot, seed 1 | extracted core with logic |
+| offset after calibration (stretch) | at most 0.2 mV | 0.076 mV | slow_hot, seed 1 | extracted core with logic |
+| offset at the reset code (reported) | none | 0.006 to 0.306 mV | | extracted core with logic |
+| calibration time from enable | at most 300 us | 259.5 us | every corner | extracted core with logic |
+| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.69 to 40.15 dB | fast_cold, slow_hot | extracted core with logic |
+| gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | extracted core with logic |
+| supply current | at most 180 uA | 81.0 uA | tt | extracted core with logic (transient) |
+| held-code drift over 15 K (project row) | at most 0.16 mV | 0.072 mV | slow_mos_fast_passives | extracted core |
+| carry step over the mean step (project row) | at most 1.2 | 1.085 | tt, seed 3 | extracted core |
 
-The error and noise model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured. They stand in `signoff/pending` with the held-code drift, and the run ends SIGNOFF OPEN.
+The drawn core's own configuration, `signoff/ota_core.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the phase margin and bandwidth above on its extraction at the four corners of its lock, and its planted layout fault caught. `make rules` put every N+ area within 11.4 um of a substrate tie (LU.b) and found no wide-metal spacing error. The core measures 158.6 by 82.3 um (13054 um2 in the drawing script's box, 13069 um2 as signoff reads it). The replica fault of `signoff/sonzero.toml` was caught on the rebuilt extraction.
+
+The offset after calibration is the residual of the search, which the DAC's search cell keeps within half a step (at most 0.080 mV at 70 C). The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
+
+The error and noise model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured. They stand in `signoff/pending`, and the run ends SIGNOFF OPEN. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI).
+
+## Recalibration
+
+The code found at start-up is held until the next `cal_en`. Because the unit current is a share of the tail current with a 1/T correction, a code that trims 4 mV moves by at most 0.072 mV over 15 K (`trim`, drift_15k_mv, worst at slow_mos_fast_passives; 0.036 mV at tt), about 5 uV/K. With a residual of at most 0.08 mV after the search, the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. To hold 0.2 mV, the host must pulse `cal_en` again once the patch has moved 25 K from the temperature of the last calibration. These figures cover the trim's drift only. The drift of the amplifier's own mismatch offset over temperature was not simulated.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| ota_core | netlist/ota_core.spice | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias |
+| ota_core | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias. The layout script reads every size from the netlist and draws the core with the kit's PCells (`doc/ota_core_layout.png`) |
 | bias | netlist/bias.spice | mirrors the 5 uA bench reference to the PMOS gate bias vbp |
-| trim_dac | netlist/trim_dac.spice | 63 binary-weighted PMOS units of 10 to 20 nA over the corners, steered between the two first-stage nodes (written by netlist/trim_dac.py) |
+| trim_dac | netlist/trim_dac.spice | 63 binary-weighted PMOS units of about 9 to 12 nA, each 1 by 32 um, steered between the two first-stage nodes. The unit current is a share of the OTA's tail current with a 1/T correction, and a search cell moves the threshold by half a step while `short` is high (written by netlist/trim_dac.py) |
 | comparator | netlist/comparator.spice | PMOS-input StrongARM latch with an SR latch |
 | input_switch | netlist/input_switch.spice | CMOS transmission gates that tie the non-inverting input to the reference node during calibration |
 | feedback | netlist/feedback.spice | rppd network, Rf = 2.475 MOhm and Rg = 20 kOhm |
-| sonzero | netlist/sonzero.spice | top level with kit buffers on every digital line and estimated wire loads |
+| sonzero | netlist/sonzero.spice | top level with kit buffers on every digital line and estimated wire loads between the blocks |
 | cal_ctrl | rtl/cal_ctrl.sv | SAR controller, run in ngspice through d_cosim and Verilator (rtl/cal_cosim.sv) |
 
 ## Commands
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which simulates the benches at every corner and judges the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Verilator, Magic, Netgen, KLayout with its Python module, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which simulates the benches at every corner and judges the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the d_cosim library and the generated netlist, runs `signoff run` on every configuration in `signoff/` and prints the results table |
-| `make test` | what CI runs: the build, the Python tests, then `signoff run` on every configuration |
+| `make test` | what CI runs: the build, the Python tests, `make rules`, then `signoff run` on every configuration |
 | `make sim BENCH=loop CORNER=tt` | one bench at one corner while designing |
+| `make layout` | draws the OTA core into `build/gds/ota_core.gds` (never committed) |
+| `make rules` | measures the kit's rules LU.b and wide-metal spacing on the drawn core with `layout/rules.py` |
+| `make layout-png` | redraws `doc/ota_core_layout.png` |
+| `make crossings` | runs `loop`, `trim`, `closed_loop` and `calibration` at the crossings of `benches/crossings.toml`, outside CI |
 
 `signoff/pending` lists every row not met yet with its best figure, and every part not built yet. `doc/design_review.rst` holds the review of the plan and `doc/failures.md` the failures met during design.
