@@ -67,6 +67,19 @@ crossings: build
 	cat signoff/sonzero.limits.toml benches/crossings.toml > build/crossings/crossings.limits.toml
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 7
 
+# the calibration logic's testbenches in Icarus, and the stock OpenROAD flow on cal_ctrl
+.PHONY: logic flow
+logic:
+	benches/logic.sh
+
+flow:
+	flow/run.sh
+
+# the datasheet's curves from a run of signoff/sonzero.toml, committed; not part of make test
+.PHONY: datasheet-png
+datasheet-png:
+	python3 doc/plot_datasheet.py build/signoff/sonzero $$(git rev-parse --short HEAD)
+
 # the kit's rules LU.b and wide-metal spacing, measured on the drawn core
 .PHONY: rules
 rules: layout

@@ -31,7 +31,7 @@ csat sat 0 10f
 
 .control
 save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
-+ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
++ v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.short)
 run
 let supply = v(vdd)[0]
 let half = supply/2
@@ -72,5 +72,19 @@ let step_gain_db = 20*log10(gain)
 let offset_before_mv = 1000*abs(error_before)/gain
 let offset_mv = 1000*abs(error_after)/gain
 print code_before code_after sat_after unresolved cal_time_us step_gain_db offset_before_mv offset_mv
+
+* transient for the datasheet, resampled every 1 us to keep the file small
+let done_v = v(done)
+let short_v = v(xdut.short)
+set tranplot = $curplot
+setplot new
+compose time_s start=0 stop=390u step=1u
+setscale time_s
+let error_v = interpolate({$tranplot}.error)
+let trim_code = interpolate({$tranplot}.code)
+let done_v = interpolate({$tranplot}.done_v)
+let short_v = interpolate({$tranplot}.short_v)
+set wr_singlescale wr_vecnames
+wrdata calibration.txt error_v trim_code done_v short_v
 .endc
 .end

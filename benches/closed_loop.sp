@@ -50,5 +50,10 @@ noise v(out,ref) vin dec 20 1 1k 1
 print all > noise_summary.txt
 let noise_uvrms = 1e6*inoise_total
 print noise_uvrms
+
+* input-referred noise density for the datasheet, from the spectrum plot just before the totals
+setplot previous
+set wr_singlescale wr_vecnames
+wrdata input_noise.txt inoise_spectrum
 .endc
 .end

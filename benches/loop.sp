@@ -61,5 +61,9 @@ let unity_gain_mhz = ugf/1e6
 let gain_margin_db = -loop_at_crossing
 let phase_crossing_mhz = phase_crossing/1e6
 print phase_margin_deg unity_gain_mhz gain_margin_db phase_crossing_mhz
+
+* loop gain for the datasheet
+set wr_singlescale wr_vecnames
+wrdata loop_gain.txt loop_db loop_deg
 .endc
 .end

@@ -177,5 +177,13 @@ let trim_room = held[2] - (held[0] + held[1])/2
 let trim_skin = held[5] - (held[3] + held[4])/2
 let drift_15k_mv = 4*abs(trim_skin/trim_room - 1)
 print drift_15k_mv
+
+* transfer over the codes for the datasheet, on a plot of its own with the code as scale
+setplot new
+let trim_code = vector(64)
+setscale trim_code
+let out_v = const.outs
+set wr_singlescale wr_vecnames
+wrdata trim_transfer.txt out_v
 .endc
 .end
