@@ -51,7 +51,7 @@ The plan was reviewed against the specification before any design work, by readi
      - d_cosim starts its outputs at zero, and an asynchronous reset from time zero acts only at the first edge.
      - minor
      - Benches hold rst_n low across three rising edges. The calibration bench prints the code before cal_en and fails its run when the comparator is not at a rail at a sampling edge.
-     - ``calibration`` prints code_before and unresolved. The Icarus reset test is not built yet and is listed in ``signoff/pending``.
+     - ``calibration`` prints code_before and unresolved. The Icarus reset test (``logic`` bench, reset_unknowns) holds ``rst_n`` low from time zero, counts from the first rising edge and samples every output after each edge and each change. Note that an RTL reset test cannot see a register left out of the reset where an ``if`` or ``case`` hides the X. Leaving ``state`` or ``sync`` out of the reset gave no unknown output there, and the logic bench caught both slips.
    * - R9
      - A held trim code drifts as the patch warms. The pair's gm1 falls as 1/T while the first circuit's unit current was fixed, so a code that trims 4 mV at 20 C was 0.36 mV off at 35 C at tt and 0.40 mV off at the slow corners.
      - serious
@@ -70,8 +70,8 @@ The plan was reviewed against the specification before any design work, by readi
    * - R12
      - The model could not see any offset spread, since signoff's header loads mismatch only for rows with samples.
      - serious
-     - The model's offset decks are to load the kit's mismatch section themselves, each with its own seed, and a zero spread is to fail. The model is not built yet.
-     - Listed in ``signoff/pending`` (model).
+     - The model's offset decks switch each of the header's kit libraries to its ``_mismatch`` section and set a fixed seed of their own (eight seeds each for the OTA, the DAC units and the comparator, whose threshold comes from a transient bisection). A spread of zero ends the command with an error, and the DAC units' spread is taken against the nominal run's ratios, so a systematic ratio error cannot pass for mismatch.
+     - The ``model`` bench at every corner in CI prints sigma_ota_mv, sigma_cmp_mv and sigma_unit_pct beside noise_error_db and cal_yield_pct; ``tests/test_model_spice.py`` holds the zero-spread case.
    * - R13
      - The offset budget's total was wrong, and a carry step of 1.5 steps at three sigma leaves a full-step residual beyond the stretch bar.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed against the specification before any design work, by readi
    * - R17
      - A ``cal_en`` in the last strobe period reaches the synchroniser's output after FINISH and starts a new search.
      - minor
-     - "Ignored" is defined by when the synchronised edge arrives, with a logic-bench case on each side. The logic bench is not built yet.
-     - Listed in ``signoff/pending`` (logic_bench).
+     - "Ignored" is defined by when the synchronised edge arrives, with a logic-bench case on each side.
+     - The ``logic`` bench raises ``cal_en`` 0.1 period before and after the edge two periods ahead of ``done``, and checks that the first is ignored and the second starts a new search (failures 0 at commit 1f023bc, ``signoff sim signoff/sonzero.toml logic``). The planted fault short_trial_settle is caught by it.
    * - R18
      - With the search cell, the reset code carries up to 3/4 of a step of trim, so the offset before trim includes trim.
      - minor

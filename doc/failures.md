@@ -63,3 +63,11 @@ With the substrate-tie strip between the core's halves left out, N+ of the upper
 ## Trim reach of 3.99 mV at slow transistors with fast passives
 
 The first crossings run (`make crossings`, outside CI) put the tail-tracking DAC at ss, 1.08 V and 70 C with the resistors and MIM at their fast extreme. The trim reached 3.995 mV, under the specification's 4 mV. The DAC's 1/T correction scales the unit current as exp(I R / UT), and the kit's rppd is about 10 % low at this corner, so the correction gives less there than at the slow passives it was centred on. The unit mirrors now divide by 26 diodes instead of 28, 7.7 % more current a unit. The crossing reaches 4.30 mV (nominal devices; 4.40 to 4.48 mV over four seeds), and the largest step, 0.184 mV, stays within the offset budget. The crossing is kept as the corner slow_mos_fast_passives of `signoff/sonzero.toml`, so CI runs it at every bench.
+
+## Logic testbench's comparator model put out X in Icarus
+
+The first logic testbench ended every search at code 63. Its comparator model guarded against an unknown code with `$isunknown({trim, short})`, and Icarus 13 returned 1 for that known concatenation inside an always block, so the model drove `cmp` to X. A six-line file reproduces it. The testbench now tests for X with a reduction, `(^{...}) === 1'bx`.
+
+## Noise density written from the wrong plot
+
+The first `closed_loop` deck with the datasheet's noise file stopped with "no such vector" on `noise1.inoise_spectrum`, which voided its gain, noise and PSRR figures. ngspice numbers its plots with one counter for every analysis, so after the two `.ac` runs the spectrum lies in `noise2`. The deck now steps back to the spectrum plot with `setplot previous` after printing the totals.
