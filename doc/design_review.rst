@@ -65,13 +65,13 @@ The plan was reviewed against the specification before any design work, by readi
    * - R11
      - Once the core is drawn, the planted replica fault patches only the netlist, every bench simulates the extraction of the unchanged GDS, and the fault is no longer caught.
      - serious
-     - ``layout/ota_core.py`` reads every device's size from ``netlist/ota_core.spice``, and the fault has ``build = "make layout"``. The model-moving fault will go into a block that stays schematic.
+     - ``layout/ota_core.py`` reads every device's size from ``netlist/ota_core.spice``, and the fault has ``build = "make layout"``. The model-moving fault, trim_divider_output, is in the trim DAC, which stays schematic.
      - The faults check of ``signoff run signoff/sonzero.toml`` (replica_ratio, pm on the rebuilt extraction).
    * - R12
      - The model could not see any offset spread, since signoff's header loads mismatch only for rows with samples.
      - serious
      - The model's offset decks switch each of the header's kit libraries to its ``_mismatch`` section and set a fixed seed of their own (eight seeds each for the OTA, the DAC units and the comparator, whose threshold comes from a transient bisection). A spread of zero ends the command with an error, and the DAC units' spread is taken against the nominal run's ratios, so a systematic ratio error cannot pass for mismatch.
-     - The ``model`` bench at every corner in CI prints sigma_ota_mv, sigma_cmp_mv and sigma_unit_pct beside noise_error_db and cal_yield_pct; ``tests/test_model_spice.py`` holds the zero-spread case.
+     - The ``model`` bench at every corner in the clean-clone CI run at bc8b8cf printed sigma_ota_mv 0.20 to 0.24, sigma_cmp_mv 0.84 to 2.98 (at the comparator input) and sigma_unit_pct 0.75 to 0.81 beside noise_error_db and cal_yield_pct. ``tests/test_model_spice.py`` holds the zero-spread case.
    * - R13
      - The offset budget's total was wrong, and a carry step of 1.5 steps at three sigma leaves a full-step residual beyond the stretch bar.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before any design work, by readi
      - A ``cal_en`` in the last strobe period reaches the synchroniser's output after FINISH and starts a new search.
      - minor
      - "Ignored" is defined by when the synchronised edge arrives, with a logic-bench case on each side.
-     - The ``logic`` bench raises ``cal_en`` 0.1 period before and after the edge two periods ahead of ``done``, and checks that the first is ignored and the second starts a new search (failures 0 at commit 1f023bc, ``signoff sim signoff/sonzero.toml logic``). The planted fault short_trial_settle is caught by it.
+     - The ``logic`` bench raises ``cal_en`` 0.1 period before and after the edge two periods ahead of ``done``, and checks that the first is ignored and the second starts a new search (failures 0 in the clean-clone CI run at bc8b8cf). The planted fault short_trial_settle is caught by it.
    * - R18
      - With the search cell, the reset code carries up to 3/4 of a step of trim, so the offset before trim includes trim.
      - minor

@@ -20,7 +20,7 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit abe0dd5, run on 2026-12-25. Every bench simulates the OTA core from its C extraction (Magic, `parasitics = "c"`) and the other blocks from their schematic netlists, with the calibration logic in d_cosim where the row says so. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 27 min 4 s of wall time on 8 cores, which were shared with other simulations during the run. The longest single bench run was `function` at tt (1024 s), and each `calibration` run took 200 to 300 s.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit bc8b8cf, run on 2026-12-25. Every bench simulates the OTA core from its C extraction (Magic, `parasitics = "c"`) and the other blocks from their schematic netlists, with the calibration logic in d_cosim where the row says so. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 23 min 31 s of wall time on 8 cores. The longest single bench run was `function` at tt (663 s), the `model` bench took 77 s a corner and the stock flow 98 s.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -39,12 +39,17 @@ The figures below come from `.ci/run` (`make test`) on a clean clone of commit a
 | supply current | at most 180 uA | 81.0 uA | tt | extracted core with logic (transient) |
 | held-code drift over 15 K (project row) | at most 0.16 mV | 0.072 mV | slow_mos_fast_passives | extracted core |
 | carry step over the mean step (project row) | at most 1.2 | 1.085 | tt, seed 3 | extracted core |
+| model noise against the transistors | within 1 dB | -0.0005 dB | fast_cold | model against extracted core |
+| calibration yield at 0.5 mV (stretch) | none | 100 % of 100000 draws | every corner | model |
+| logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7999.1 and 0.128 ns | | stock OpenROAD flow |
+| violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
 
-The drawn core's own configuration, `signoff/ota_core.toml`, ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, the phase margin and bandwidth above on its extraction at the four corners of its lock, and its planted layout fault caught. `make rules` put every N+ area within 11.4 um of a substrate tie (LU.b) and found no wide-metal spacing error. The core measures 158.6 by 82.3 um (13054 um2 in the drawing script's box, 13069 um2 as signoff reads it). The replica fault of `signoff/sonzero.toml` was caught on the rebuilt extraction.
+Both configurations ended SIGNOFF PASS. The drawn core's own configuration, `signoff/ota_core.toml`, has zero DRC errors, an LVS match, the phase margin and bandwidth above on its extraction at the four corners of its lock, and its planted layout fault caught: the substrate-tie strip left out, which `make rules` catches. On the core as drawn, `make rules` put every N+ area within 11.4 um of a substrate tie (LU.b) and found no wide-metal spacing error. The core measures 158.6 by 82.3 um (13054 um2 in the drawing script's box, 13069 um2 as signoff reads it). The three planted faults of `signoff/sonzero.toml` were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two (trim_up, the model's reach falls from 4.81 to 2.45 mV), and a controller with one settling period a bit (logic_bench).
 
 The offset after calibration is the residual of the search, which the DAC's search cell keeps within half a step (at most 0.080 mV at 70 C). The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
 
-The error and noise model, the logic bench, the reset test and the flow are not built yet, so their rows are not measured. They stand in `signoff/pending`, and the run ends SIGNOFF OPEN. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI).
+Every row of the specification is measured and met. [The datasheet](doc/datasheet.md) gives the design for users, with the curves, the calibration timing and the input range. `signoff/pending` holds one row, the kit's LU.b check, which cannot see the planted tie-strip fault and for which `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI).
 
 ## Recalibration
 
@@ -62,10 +67,13 @@ The code found at start-up is held until the next `cal_en`. Because the unit cur
 | feedback | netlist/feedback.spice | rppd network, Rf = 2.475 MOhm and Rg = 20 kOhm |
 | sonzero | netlist/sonzero.spice | top level with kit buffers on every digital line and estimated wire loads between the blocks |
 | cal_ctrl | rtl/cal_ctrl.sv | SAR controller, run in ngspice through d_cosim and Verilator (rtl/cal_cosim.sv) |
+| logic bench | rtl/tb/, benches/logic.sh | self-checking Icarus testbench of cal_ctrl around a behavioural model of the loop, and the reset test |
+| flow | flow/ | the kit's stock OpenROAD flow on cal_ctrl at its slow and fast corners with a 5 % derate (flow/run.sh) |
+| model | model/ | error and noise model in Python (numpy, scipy), fed by block simulations at the corner that signoff gives it (`python3 -B -m model`) |
 
 ## Commands
 
-The project needs ngspice 45 with d_cosim, Verilator, Magic, Netgen, KLayout with its Python module, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which simulates the benches at every corner and judges the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module, Python 3 with pytest, numpy and scipy (matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which simulates the benches at every corner and judges the figures against the specification. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -76,5 +84,8 @@ The project needs ngspice 45 with d_cosim, Verilator, Magic, Netgen, KLayout wit
 | `make rules` | measures the kit's rules LU.b and wide-metal spacing on the drawn core with `layout/rules.py` |
 | `make layout-png` | redraws `doc/ota_core_layout.png` |
 | `make crossings` | runs `loop`, `trim`, `closed_loop` and `calibration` at the crossings of `benches/crossings.toml`, outside CI |
+| `make logic` | runs the logic testbench and the reset test in Icarus |
+| `make flow` | runs the stock OpenROAD flow on cal_ctrl into `build/flow` and prints its slack and routing violations |
+| `make datasheet-png` | redraws the datasheet's curves in `doc/` from the last `signoff run` of `signoff/sonzero.toml` |
 
 `signoff/pending` lists every row not met yet with its best figure, and every part not built yet. `doc/design_review.rst` holds the review of the plan and `doc/failures.md` the failures met during design.

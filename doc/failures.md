@@ -71,3 +71,19 @@ The first logic testbench ended every search at code 63. Its comparator model gu
 ## Noise density written from the wrong plot
 
 The first `closed_loop` deck with the datasheet's noise file stopped with "no such vector" on `noise1.inoise_spectrum`, which voided its gain, noise and PSRR figures. ngspice numbers its plots with one counter for every analysis, so after the two `.ac` runs the spectrum lies in `noise2`. The deck now steps back to the spectrum plot with `setplot previous` after printing the totals.
+
+## Model's DAC sweep through the extracted OTA took 447 s
+
+The model's first trim deck swept the 64 codes through the OTA core, and each operating point of the extracted core took about 2 s. The DAC deck now holds its outputs at the OTA's operating point with voltage sources (33 ms a point), and a separate OTA deck gives the volts per ampere of trim current. A whole model run at one corner takes 57 to 78 s.
+
+## Model's DAC spread inflated by its own bias
+
+With the bias block drawn by each DAC seed, the DAC's total current moved by 9 % from seed to seed. A bias change moves the unit current and the pair's gm together, so the step does not change and the figure overstated the error. The DAC decks now take `vbp` from the nominal run, and the unit spread is measured against the nominal run's own ratios, so a systematic ratio error cannot pass for mismatch.
+
+## Resistor .noise showed flicker
+
+The model's first resistor decks read Rg 16 % noisier at 1 Hz than its thermal noise, because the test currents that measured the resistance were still flowing during .noise and the kit's rppd has flicker. The decks now zero the test currents before .noise, and the model prints the ratio to 4 k T R (1.00 at every corner).
+
+## Comparator unresolved in the model's threshold search
+
+At slow_mos_fast_passives, seed 304, the model's bisection found `q` at 0.11 V 8 ns after the clock edge with 50 uV of input. The deck now reads `q` 18 ns after the edge, with one more reading at 68 ns, and still fails on a decision that is not at a rail.
