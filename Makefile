@@ -26,7 +26,7 @@ layout:
 # picture of the drawn core for the documentation, committed; not part of make test
 .PHONY: layout-png
 layout-png: layout
-	$(PYTHON_EXE) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_layout.py 1100
 
 rtl: build/cal_cosim.so
 
