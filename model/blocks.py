@@ -258,7 +258,7 @@ def passives(setup):
     """Resistances and open-circuit noise densities of Rf, Rg, the bridge's nodes and the switch.
 
     Each is probed alone at the bridge's 0.3 V, with a small test current for its resistance
-    and a .noise run for its density, 1 Hz to 1 kHz (mean and spread over the band)."""
+    and a .noise run for its density, the mean over 1 Hz to 1 kHz."""
     lines = [setup.preamble("Sonzero model: resistances and thermal noise of the passive path"),
              f"""
 vsup vdd 0 {{vdd}}
@@ -312,8 +312,7 @@ alter isw dc = 0
         table = spice.read_table(setup.folder / f"noise_{name}.txt",
                                  ["frequency", "onoise_spectrum"], rows=31)
         density = table["onoise_spectrum"] ** 2
-        result[name] = {"resistance": values[f"res_{name}"], "density": float(np.mean(density)),
-                        "flatness": float(np.max(density) / np.min(density))}
+        result[name] = {"resistance": values[f"res_{name}"], "density": float(np.mean(density))}
     return result
 
 
