@@ -1,5 +1,12 @@
 Sonzero start-up calibration, whole circuit with cal_ctrl in d_cosim, one mismatch sample
 
+* every leaf block; signoff drops the copy of each block that a configuration lists
+.include netlist/ota_core.spice
+.include netlist/bias.spice
+.include netlist/trim_dac.spice
+.include netlist/comparator.spice
+.include netlist/input_switch.spice
+.include netlist/feedback.spice
 .include netlist/sonzero.spice
 
 vsup vdd 0 {vdd}

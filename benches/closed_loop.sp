@@ -1,5 +1,12 @@
 Sonzero closed-loop gain, noise and PSRR with the bridge, static mid code
 
+* every leaf block; signoff drops the copy of each block that a configuration lists
+.include netlist/ota_core.spice
+.include netlist/bias.spice
+.include netlist/trim_dac.spice
+.include netlist/comparator.spice
+.include netlist/input_switch.spice
+.include netlist/feedback.spice
 .include netlist/sonzero.spice
 
 vsup vdd 0 {vdd} ac 0

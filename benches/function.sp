@@ -1,5 +1,12 @@
 Sonzero main function, supply ramp, calibration, then a 1 kHz bridge signal
 
+* every leaf block; signoff drops the copy of each block that a configuration lists
+.include netlist/ota_core.spice
+.include netlist/bias.spice
+.include netlist/trim_dac.spice
+.include netlist/comparator.spice
+.include netlist/input_switch.spice
+.include netlist/feedback.spice
 .include netlist/sonzero.spice
 
 * 20 us supply ramp, the reference current follows it

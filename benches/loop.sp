@@ -1,6 +1,6 @@
 Sonzero OTA loop gain in unity feedback, unbroken double-injection probe
-* the undrawn blocks that the core's own configuration (signoff/ota_core.toml) does not list;
-* signoff/sonzero.toml lists them and drops these copies
+* every block the loop needs; signoff drops the copy of each block that a configuration lists
+.include netlist/ota_core.spice
 .include netlist/bias.spice
 .include netlist/trim_dac.spice
 

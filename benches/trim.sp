@@ -1,5 +1,10 @@
 Sonzero trim DAC through the OTA in unity feedback, all 64 codes, search residual and held-code drift
 
+* every block the bench needs; signoff drops the copy of each block that a configuration lists
+.include netlist/ota_core.spice
+.include netlist/bias.spice
+.include netlist/trim_dac.spice
+
 vsup vdd 0 {vdd}
 iref vdd iref 5u
 xbias iref vbp vdd 0 bias
