@@ -5,6 +5,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= loop
 CORNER ?= tt
 PYTHON_EXE ?= python3
+BLOCKS := ota_core trim_dac comparator input_switch feedback bias
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
 .PHONY: all build rtl netlist layout test signoff sim clean
 
@@ -17,13 +19,13 @@ netlist: netlist/trim_dac.spice
 netlist/trim_dac.spice: netlist/trim_dac.py
 	python3 $<
 
-# the drawn OTA core, from the sizes in netlist/ota_core.spice; always redrawn (under a second),
-# so that a fault's patched netlist reaches the GDS (build = "make layout")
-layout:
+# every drawn block, from the sizes and devices in its netlist; always redrawn (seconds), so that
+# a fault's patched netlist or script reaches the GDS (build = "make layout")
+layout: netlist
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/ota_core.py
+	for block in $(BLOCKS); do $(DRAW) layout/$$block.py || exit 1; done
 
-# picture of the drawn core for the documentation, committed; not part of make test
+# picture of the drawn blocks for the documentation, committed; not part of make test
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON_EXE) doc/plot_layout.py 1100
@@ -80,10 +82,10 @@ flow:
 datasheet-png:
 	python3 doc/plot_datasheet.py build/signoff/sonzero $$(git rev-parse --short HEAD)
 
-# the kit's rules LU.b and wide-metal spacing, measured on the drawn core
+# the kit's rules LU.b and wide-metal spacing, measured on every drawn block
 .PHONY: rules
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/gds/ota_core.gds
+	for block in $(BLOCKS); do echo "$$block:"; $(PYTHON_EXE) layout/rules.py build/gds/$$block.gds || exit 1; done
 
 clean:
 	rm -rf build

@@ -260,7 +260,7 @@ def main(argv=None):
     except DataError as error:
         sys.exit(f"plot_datasheet: {error}")
 
-    caption = f"Run {arguments.label}, {shown(spec_folder(arguments.run))}"
+    caption = f"Run {arguments.label} of signoff/{Path(arguments.run).resolve().name}.toml"
     out = arguments.out
     out.mkdir(parents=True, exist_ok=True)
     plt = pyplot()

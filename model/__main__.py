@@ -28,6 +28,7 @@ DRAW_SEED = 20261225
 BAND = (1.0, 1e3)       # Hz
 OFFSET_LIMIT = 0.5e-3   # V, row model_yield
 OFFSET_FINE = 0.2e-3    # V, the stretch bar of offset_fine
+OFFSET_FINER = 0.1e-3   # V, reported, where the yield begins to fall
 TOP_LEVEL = Path("netlist/sonzero.spice")
 
 
@@ -107,6 +108,8 @@ def main():
     figure("noise_error_db", noise.error_db(model_rms, transistor_rms))
     figure("cal_yield_pct", sar.yield_pct(residuals, OFFSET_LIMIT))
     figure("cal_yield_fine_pct", sar.yield_pct(residuals, OFFSET_FINE))
+    figure("cal_yield_100uv_pct", sar.yield_pct(residuals, OFFSET_FINER))
+    figure("cal_residual_p999_mv", 1e3 * sar.residual_percentile(residuals, 99.9))
     figure("noise_model_uvrms", 1e6 * model_rms)
     figure("noise_transistor_uvrms", 1e6 * transistor_rms)
     figure("noise_density_error_max_db", float(np.max(np.abs(density_error))))

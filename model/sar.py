@@ -78,3 +78,13 @@ def calibrate(cases, shorted_gain):
 def yield_pct(residuals, limit):
     """Share of cases whose residual magnitude is within limit, in %."""
     return 100.0 * float(np.mean(np.abs(residuals) <= limit))
+
+
+def residual_percentile(residuals, share):
+    """Residual magnitude that share % of the cases stay within."""
+    magnitudes = np.abs(np.asarray(residuals, dtype=float))
+    if not magnitudes.size:
+        raise ValueError("no residuals to take a percentile of")
+    if not np.all(np.isfinite(magnitudes)):
+        raise ValueError("a residual is not finite")
+    return float(np.percentile(magnitudes, share))

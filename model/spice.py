@@ -98,18 +98,14 @@ def read_table(path, columns, rows=None):
     return result
 
 
-def run_deck(folder, name, text, results=(), timeout=1800):
+def run_deck(folder, name, text, results=()):
     """Writes NAME.sp in folder, runs it with ngspice and returns the named results.
 
     The log is kept as NAME.log beside the deck."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    try:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                 text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran longer than {timeout} s") from None
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = process.stdout + process.stderr
     (folder / f"{name}.log").write_text(log)
     if process.returncode != 0:

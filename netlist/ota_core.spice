@@ -10,7 +10,7 @@ xm1 trim_a inn cs cs sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u 
 xm2 trim_b inp cs cs sg13_lv_pmos w=360u l=2u ng=36 as=71.4p ad=68.4p ps=394.3u pd=373.7u
 
 * mirror load, 1200 um2 each so the doublet sits far below crossover
-* rppd degeneration of about 10 kOhm (gm3 Rd near 1.3) cuts the load flicker
+* rppd degeneration of about 36 kOhm (gm3 Rd near 4.4 at tt) cuts the load flicker and lifts trim_a to the level of x
 xm3 trim_a trim_a sy vss sg13_lv_nmos w=200u l=6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 xm4 trim_b trim_a sx vss sg13_lv_nmos w=200u l=6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
 xr3 sy vss vss rppd w=0.5u l=70u b=0

@@ -89,3 +89,17 @@ def test_draws_repeat_with_their_seed():
         assert np.array_equal(first[key], second[key])
     codes, _ = sar.calibrate(first, GAIN)
     assert codes.min() >= 0 and codes.max() <= 63
+
+
+def test_percentile_takes_magnitudes_in_either_order():
+    # 1000 residuals of 1 to 1000 uV with alternating signs: 99.9 % stay within 999 uV
+    residuals = np.arange(1, 1001) * 1e-6 * (-1) ** np.arange(1000)
+    assert sar.residual_percentile(residuals, 99.9) == pytest.approx(999.001e-6, rel=1e-6)
+    assert sar.residual_percentile(residuals[::-1], 99.9) == pytest.approx(999.001e-6, rel=1e-6)
+    assert sar.residual_percentile(-residuals, 50) == pytest.approx(500.5e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("residuals", [np.array([]), np.array([1e-4, np.nan])])
+def test_percentile_of_no_or_garbled_residuals_fails(residuals):
+    with pytest.raises(ValueError):
+        sar.residual_percentile(residuals, 99.9)
