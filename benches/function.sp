@@ -34,7 +34,7 @@ xsampler out 0 cap_cmim w=36.51u l=36.51u
 cdone done 0 10f
 csat sat 0 10f
 
-.tran 100n 2.4m
+.tran 100n 1.5m
 
 .control
 save v(vdd) v(out) v(ref) v(done) vsup#branch
@@ -50,8 +50,8 @@ let supply_ua = 1e6*abs(supply_avg)
 let error = v(out) - v(ref)
 let in_phase = error*sin(2*pi*1k*(time - 400u))
 let quadrature = error*cos(2*pi*1k*(time - 400u))
-meas tran in_phase_sum integ in_phase from=1.4m to=2.4m
-meas tran quadrature_sum integ quadrature from=1.4m to=2.4m
+meas tran in_phase_sum integ in_phase from=0.5m to=1.5m
+meas tran quadrature_sum integ quadrature from=0.5m to=1.5m
 let amplitude = 2*sqrt(in_phase_sum^2 + quadrature_sum^2)/1m
 let gain_db = 20*log10(amplitude/50u)
 let done_us = 1e6*done_at

@@ -87,3 +87,7 @@ The model's first resistor decks read Rg 16 % noisier at 1 Hz than its thermal n
 ## Comparator unresolved in the model's threshold search
 
 At slow_mos_fast_passives, seed 304, the model's bisection found `q` at 0.11 V 8 ns after the clock edge with 50 uV of input. The deck now reads `q` 18 ns after the edge, with one more reading at 68 ns, and still fails on a decision that is not at a rail.
+
+## Bias currents 20 % high from the reference mirror's drain voltage
+
+The first operating point of the new `bias_op` bench (schematic, tt) gave a tail current of 9.61 uA and a second stage of 48.2 uA against 8 and 40 uA. The PMOS mirrors were within 2 % of their ratios. The error came from the NMOS mirror that turns the 5 uA reference into the current of the PMOS diode: its output sat at vbp, near 0.75 V, while its diode sat at one gate-source voltage, about 0.45 V, and the kit's NMOS carried 18 % more at that drain voltage even at L = 2 um. A stacked diode and a cascode now hold the output device's drain at the diode's voltage. The currents are 7.99 to 8.28 uA and 40.5 to 41.3 uA over the four corners, and the cascode keeps 0.23 V across it at slow_cold. The OTA's bandwidth fell with the current, to 5.95 MHz at slow_hot on the extracted core.
