@@ -14,9 +14,10 @@ all: signoff
 
 build: netlist rtl layout
 
-netlist: netlist/trim_dac.spice
+# regular netlists typed out by their scripts, committed beside them
+netlist: netlist/trim_dac.spice netlist/feedback.spice
 
-netlist/trim_dac.spice: netlist/trim_dac.py
+netlist/%.spice: netlist/%.py
 	python3 $<
 
 # every drawn block, from the sizes and devices in its netlist; always redrawn (seconds), so that

@@ -6,16 +6,15 @@ import re
 import sys
 from pathlib import Path
 
-# Budget lines outside the OTA core, matched on the device path in the summary
+# Budget lines outside the OTA core and the feedback, matched on the device path in the summary
 GROUPS = [
-    ("rg", r"\.xfeedback\.xrg\."),
-    ("rf", r"\.xfeedback\.xrf\."),
     ("switch", r"\.xswitch\."),
     ("bias", r"\.xbias\.|\.xdac\."),
     ("bridge", r"^r(sig|ref)_"),
 ]
 CORE = re.compile(r"\.xota\.(x[^.]+)\.")
-LINES = ["pair", "load", "degeneration", "ota_other"] + [name for name, _ in GROUPS] + ["other"]
+FEEDBACK = re.compile(r"\.xfeedback\.(x[^.]+)\.")
+LINES = ["pair", "load", "degeneration", "ota_other", "rg", "rf"] + [name for name, _ in GROUPS] + ["other"]
 
 ENTRY = re.compile(r"^inoise_total_(\S+) = (\S+)\s*$")
 TOTAL = re.compile(r"^inoise_total = (\S+)\s*$")
@@ -67,7 +66,27 @@ def core_roles(cells):
     return roles
 
 
-def shares(total, devices, roles, tolerance=0.05):
+def feedback_roles(cells):
+    """rg for the resistor between inn and ref, rf for the other resistors of the feedback subcircuit.
+
+    A drawn network is extracted with its strips renamed X0, X1 and so on."""
+    body = re.search(r"^\.subckt\s+feedback\b.*?^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise ValueError("no feedback subcircuit in the cells")
+    roles = {}
+    for line in body[0].splitlines()[1:]:
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        nets = [word for word in words[1:] if "=" not in word]
+        if nets.pop() == "rppd":
+            roles[words[0]] = "rg" if set(nets[:2]) == {"inn", "ref"} else "rf"
+    if sorted(roles.values()).count("rg") != 1 or "rf" not in roles.values():
+        raise ValueError("the feedback subcircuit needs one resistor from inn to ref and at least one more")
+    return roles
+
+
+def shares(total, devices, roles, feedback, tolerance=0.05):
     """RSS of each budget line in uV, checked against the total."""
     groups = dict.fromkeys(LINES, 0.0)
     for device, value in devices.items():
@@ -75,6 +94,10 @@ def shares(total, devices, roles, tolerance=0.05):
             if core[1] not in roles:
                 raise ValueError(f"{device} is not a device of the ota_core subcircuit")
             group = roles[core[1]]
+        elif part := FEEDBACK.search(device):
+            if part[1] not in feedback:
+                raise ValueError(f"{device} is not a resistor of the feedback subcircuit")
+            group = feedback[part[1]]
         else:
             group = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
         groups[group] += value ** 2
@@ -87,9 +110,11 @@ def shares(total, devices, roles, tolerance=0.05):
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     summary = Path(sys.argv[1]) if len(sys.argv) > 1 else run / "noise_summary.txt"
-    cells = Path(sys.argv[2]) if len(sys.argv) > 2 else run / "cells.spice"
+    netlists = [Path(arg) for arg in sys.argv[2:]] or [run / "cells.spice", run / "run.sp"]
     total, devices = parse(summary.read_text())
-    for name, value in shares(total, devices, core_roles(cells.read_text())).items():
+    # The core is in the cells where the configuration lists it, otherwise in the deck
+    text = "\n".join(path.read_text() for path in netlists)
+    for name, value in shares(total, devices, core_roles(text), feedback_roles(text)).items():
         print(f"noise_{name}_uvrms = {value:.4g}")
 
 
