@@ -12,7 +12,8 @@ def mos(width, length):
 
 
 UNIT = mos(1, 32)
-TAIL_FINGER = mos(8, 2)
+# 9/8 of one 8 um tail finger, so the reach holds 4 mV at slow_mos_fast_passives
+REFERENCE = mos(9, 2)
 DIVIDER = mos(4, 4)
 CASCODE_IN = mos(16, 2)
 CASCODE_OUT = mos(2, 2)
@@ -30,15 +31,15 @@ lines = [
     ".subckt trim_dac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd vss",
     "",
     "* unit reference",
-    "* A copy of one tail finger feeds the divider, so the unit current is a share of the tail",
-    f"* current: 1/4, then {DIVIDER_OUT}/{DIVIDER_IN} in NMOS, then 1/{UNIT_DIODES} into unit diodes,",
+    "* A scaled copy of one tail finger feeds the divider, so the unit current is a share of the tail",
+    f"* current: 9/32, then {DIVIDER_OUT}/{DIVIDER_IN} in NMOS, then 1/{UNIT_DIODES} into unit diodes,",
     "* times the gain of the NMOS outputs xmo0 and xmo1.",
     "* xrd lifts the sources of the NMOS diodes by about 30 mV (12 kOhm) with their bulk at vss, so",
     "* the outputs run at nearly exp(V/UT) times their density. That gain falls with temperature as",
     "* gm1 of the input pair does, so a held code keeps its trim as the patch warms. The outputs",
     "* are 32 um2 in all because their mismatch scales every unit (one 4 um2 device spread the",
     "* step by 7 %).",
-    f"xmr nc vbp vdd vdd sg13_lv_pmos {TAIL_FINGER}",
+    f"xmr nc vbp vdd vdd sg13_lv_pmos {REFERENCE}",
     *[f"xmn{index} nr nr ns vss sg13_lv_nmos {DIVIDER}" for index in range(DIVIDER_IN)],
     f"xrd ns vss vss rppd {DEGENERATION}",
     *[f"xmo{index} no nr vss vss sg13_lv_nmos {DIVIDER}" for index in range(DIVIDER_OUT)],

@@ -2,15 +2,15 @@
 .subckt trim_dac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd vss
 
 * unit reference
-* A copy of one tail finger feeds the divider, so the unit current is a share of the tail
-* current: 1/4, then 2/48 in NMOS, then 1/26 into unit diodes,
+* A scaled copy of one tail finger feeds the divider, so the unit current is a share of the tail
+* current: 9/32, then 2/48 in NMOS, then 1/26 into unit diodes,
 * times the gain of the NMOS outputs xmo0 and xmo1.
 * xrd lifts the sources of the NMOS diodes by about 30 mV (12 kOhm) with their bulk at vss, so
 * the outputs run at nearly exp(V/UT) times their density. That gain falls with temperature as
 * gm1 of the input pair does, so a held code keeps its trim as the patch warms. The outputs
 * are 32 um2 in all because their mismatch scales every unit (one 4 um2 device spread the
 * step by 7 %).
-xmr nc vbp vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmr nc vbp vdd vdd sg13_lv_pmos w=9u l=2u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u
 xmn0 nr nr ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn1 nr nr ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn2 nr nr ns vss sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

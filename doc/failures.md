@@ -91,3 +91,7 @@ At slow_mos_fast_passives, seed 304, the model's bisection found `q` at 0.11 V 8
 ## Bias currents 20 % high from the reference mirror's drain voltage
 
 The first operating point of the new `bias_op` bench (schematic, tt) gave a tail current of 9.61 uA and a second stage of 48.2 uA against 8 and 40 uA. The PMOS mirrors were within 2 % of their ratios. The error came from the NMOS mirror that turns the 5 uA reference into the current of the PMOS diode: its output sat at vbp, near 0.75 V, while its diode sat at one gate-source voltage, about 0.45 V, and the kit's NMOS carried 18 % more at that drain voltage even at L = 2 um. A stacked diode and a cascode now hold the output device's drain at the diode's voltage. The currents are 7.99 to 8.28 uA and 40.5 to 41.3 uA over the four corners, and the cascode keeps 0.23 V across it at slow_cold. The OTA's bandwidth fell with the current, to 5.95 MHz at slow_hot on the extracted core.
+
+## Trim reach under 4 mV after the bias repair
+
+With the cascoded bias mirror, the tail current fell from 9.6 to 8.15 uA at tt, and the DAC's unit current, a share of the tail, fell with it. The `trim` bench gave a reach of 4.15 mV at tt and 3.99 mV at slow_mos_fast_passives (schematic DAC, nominal devices), under the specification's 4 mV. The DAC's reference device `xmr` is now 9 um wide, 9/8 of a tail finger. The divider count could not change instead, because the drawn divider array needs an odd number of rows around its two outputs, and 46 devices give one column of 23. The reach is 5.09 mV at tt and 4.81 mV at slow_mos_fast_passives, with a mean step of 0.161 mV at tt, on the drawn DAC.
