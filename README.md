@@ -59,7 +59,7 @@ The code found at start-up is held until the next `cal_en`. Because the unit cur
 
 | Block | File | Function |
 |---|---|---|
-| ota_core | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias. The layout script reads every size from the netlist and draws the core with the kit's PCells (`doc/ota_core_layout.png`) |
+| ota_core | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias. The layout script reads every size from the netlist and draws the core with the kit's PCells (all six blocks in `doc/layout.png`) |
 | bias | netlist/bias.spice | mirrors the 5 uA bench reference to the PMOS gate bias vbp |
 | trim_dac | netlist/trim_dac.spice | 63 binary-weighted PMOS units of about 9 to 12 nA, each 1 by 32 um, steered between the two first-stage nodes. The unit current is a share of the OTA's tail current with a 1/T correction, and a search cell moves the threshold by half a step while `short` is high (written by netlist/trim_dac.py) |
 | comparator | netlist/comparator.spice | PMOS-input StrongARM latch with an SR latch |
@@ -82,7 +82,7 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Ope
 | `make sim BENCH=loop CORNER=tt` | one bench at one corner while designing |
 | `make layout` | draws the OTA core into `build/gds/ota_core.gds` (never committed) |
 | `make rules` | measures the kit's rules LU.b and wide-metal spacing on the drawn core with `layout/rules.py` |
-| `make layout-png` | redraws `doc/ota_core_layout.png` |
+| `make layout-png` | draws the six blocks side by side into `doc/layout.png` |
 | `make crossings` | runs `loop`, `trim`, `closed_loop` and `calibration` at the crossings of `benches/crossings.toml`, outside CI |
 | `make logic` | runs the logic testbench and the reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on cal_ctrl into `build/flow` and prints its slack and routing violations |

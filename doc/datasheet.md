@@ -114,7 +114,7 @@ The range is asymmetric because `out` sits at the bridge's reference node, near 
 
 The OTA core is drawn by `layout/ota_core.py` with the kit's PCells and measures 158.6 by 82.3 um (13054 um2). The input pair sits in a common centroid with dummies, the loads are interdigitated with their degeneration resistors side by side, the second stage's eight fingers have the replica beside them, and the Miller MIM lies above. A ring and a strip of substrate ties keep every N+ area within 11.4 um of a tie. The other blocks are not drawn yet and are simulated from their schematics with estimated wire loads.
 
-![OTA core layout](ota_core_layout.png)
+![The six drawn blocks](layout.png)
 
 ## Curves
 

@@ -95,3 +95,15 @@ The first operating point of the new `bias_op` bench (schematic, tt) gave a tail
 ## Trim reach under 4 mV after the bias repair
 
 With the cascoded bias mirror, the tail current fell from 9.6 to 8.15 uA at tt, and the DAC's unit current, a share of the tail, fell with it. The `trim` bench gave a reach of 4.15 mV at tt and 3.99 mV at slow_mos_fast_passives (schematic DAC, nominal devices), under the specification's 4 mV. The DAC's reference device `xmr` is now 9 um wide, 9/8 of a tail finger. The divider count could not change instead, because the drawn divider array needs an odd number of rows around its two outputs, and 46 devices give one column of 23. The reach is 5.09 mV at tt and 4.81 mV at slow_mos_fast_passives, with a mean step of 0.161 mV at tt, on the drawn DAC.
+
+## Comparator PMOS implant and gate pads failed DRC
+
+The first drawing of the comparator gave 8 pSD.b errors and 11 M1.d errors in the kit's DRC. The PCells' own pSD rectangles left gaps between PMOS actives 0.6 um apart; one pSD rectangle now covers each PMOS row. The gate contact pads were 0.29 x 0.29 um, under the 0.09 um2 Metal1 area; they are 0.29 x 0.33 um.
+
+## Comparator threshold of 4.13 mV on its first extraction
+
+The `comparator` bench gave a threshold of +4.13 mV on the first drawing against -0.15 mV on the schematic (tt, nominal devices). The latch outputs oa and ob crossed the block on tracks at different heights, and the extraction couples each wire to its nearest neighbour: ob took 0.22 fF more from the clock bus and oa 0.21 fF more to vdd. Equal vss shields above and below both tracks took 0.42 mV away. The rest, 0.58 mV, came from the sampling MIM's bottom plate, within the extraction's 8 um coupling window of the B side of the latch only, and from a Metal1 ring that faced side A only. A mirrored tie strip and the plate moved more than 8 um away gave -0.20 mV, for an area of 2500 um2 instead of 2326.
+
+## Input switch's input coupled to the signal and reference lines
+
+The first extraction of the input switch put 2.2 fF between `inp` and the `sig` and `ref` lines, from Metal2 lines drawn in parallel over the switch. The vias now sit at the ends of the strips, and the coupling is 1.53 fF; the noise row is 3.3717 uVrms at tt on the extraction, the same as on the schematic to the fourth digit.
