@@ -6,7 +6,9 @@ BENCH ?= loop
 CORNER ?= tt
 PYTHON_EXE ?= python3
 BLOCKS := ota_core trim_dac comparator input_switch feedback bias
-DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+# The kit's PCell library writes preprocessed copies of its modules into the temporary folder, under
+# fixed names; each checkout gets its own, so that copies drawing at once (the faults) do not collide.
+DRAW := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
 .PHONY: all build rtl netlist layout test signoff sim clean
 
@@ -23,7 +25,7 @@ netlist/%.spice: netlist/%.py
 # every drawn block, from the sizes and devices in its netlist; always redrawn (seconds), so that
 # a fault's patched netlist or script reaches the GDS (build = "make layout")
 layout: netlist
-	mkdir -p build/gds
+	mkdir -p build/gds build/tmp
 	for block in $(BLOCKS); do $(DRAW) layout/$$block.py || exit 1; done
 
 # picture of the drawn blocks for the documentation, committed; not part of make test

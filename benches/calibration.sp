@@ -34,11 +34,15 @@ xsampler out 0 cap_cmim w=36.51u l=36.51u
 cdone done 0 10f
 csat sat 0 10f
 
-.tran 50n 390u
+* A 500 ns step and reltol=1e-3 gave every figure of a 50 ns step and reltol=1e-4 to within 2e-5
+* of its value (tt, seed 1, all six blocks extracted) at 46 % of the CPU time: the edges set the
+* step, and out is read where it has settled.
+.tran 500n 390u
 
 .control
 save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.short)
+option reltol=1e-3
 run
 let supply = v(vdd)[0]
 let half = supply/2

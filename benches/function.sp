@@ -34,10 +34,14 @@ xsampler out 0 cap_cmim w=36.51u l=36.51u
 cdone done 0 10f
 csat sat 0 10f
 
-.tran 100n 1.5m
+* A 500 ns step and reltol=1e-3 gave the gain (to 1e-4 dB), supply current and calibration time of
+* a 100 ns step and reltol=1e-4 (tt, all six blocks extracted) at half the CPU time; the 1 kHz
+* signal still has 2000 points a period.
+.tran 500n 1.5m
 
 .control
 save v(vdd) v(out) v(ref) v(done) vsup#branch
+option reltol=1e-3
 run
 let supply = v(vdd)[length(v(vdd)) - 1]
 meas tran done_at when v(done)=supply/2 rise=1

@@ -28,13 +28,14 @@ xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control
-* The gain is a derivative of out over steps of 10 uV (1 mV at out), so the solution must be
+* The gain is a derivative of out over steps of 20 uV (2 mV at out), so the solution must be
 * far tighter than reltol=1e-4 allows for the 1 % points to stand above its noise. reltol=1e-7
 * loses the operating point at tt.
 option reltol=1e-6 vntol=1e-9 abstol=1e-14
 let start = -4m
 let stop = 12m
-let step = 10u
+* 20 uV put the 1 % points within 0.2 % of those of 10 uV steps (tt) in half the time
+let step = 20u
 dc vin $&start $&stop $&step
 
 let imbalance = v(sig) - v(mid)

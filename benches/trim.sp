@@ -9,19 +9,19 @@ vsup vdd 0 {vdd}
 iref vdd iref 5u
 xbias iref vbp vdd 0 bias
 
-* code bits and short from the kit's buffers, as the logic drives them
-vb0 d0 0 0
-vb1 d1 0 0
-vb2 d2 0 0
-vb3 d3 0 0
-vb4 d4 0 0
-vb5 d5 0 0
-xbuf0 b0 d0 vdd 0 sg13g2_buf_1
-xbuf1 b1 d1 vdd 0 sg13g2_buf_1
-xbuf2 b2 d2 vdd 0 sg13g2_buf_1
-xbuf3 b3 d3 vdd 0 sg13g2_buf_1
-xbuf4 b4 d4 vdd 0 sg13g2_buf_1
-xbuf5 b5 d5 vdd 0 sg13g2_buf_1
+* The code is one source whose value each bit decodes, so that a DC sweep over it walks the codes,
+* each from the last one's solution: started afresh at every code, the op of the extracted DAC at
+* slow_cold once stopped at code 63 with the unit bias 30 mV off and out 14 steps low. The bits
+* reach the DAC as ideal levels: the kit buffers that drive them in the product put out the rails
+* at DC, where the DAC's switch gates draw no current, and without them a code takes half the
+* time to solve. short still comes through its buffer, as it does not change within a sweep.
+vcode code 0 0
+bb0 b0 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor(v(code)/2 + 0.25))
+bb1 b1 0 v = {vdd}*(floor(v(code)/2 + 0.25) - 2*floor(v(code)/4 + 0.125))
+bb2 b2 0 v = {vdd}*(floor(v(code)/4 + 0.125) - 2*floor(v(code)/8 + 0.0625))
+bb3 b3 0 v = {vdd}*(floor(v(code)/8 + 0.0625) - 2*floor(v(code)/16 + 0.03125))
+bb4 b4 0 v = {vdd}*(floor(v(code)/16 + 0.03125) - 2*floor(v(code)/32 + 0.015625))
+bb5 b5 0 v = {vdd}*floor(v(code)/32 + 0.015625)
 vshort dshort 0 0
 xbufshort short dshort vdd 0 sg13g2_buf_1
 xdac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd 0 trim_dac
@@ -40,30 +40,14 @@ op
 let rail = v(vdd)
 setplot const
 let supply = op1.rail
-let outs = vector(64)
-let code = 0
-while code < 64
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit5 = floor(code/32)
-  let level = bit0*supply
-  alter vb0 dc = $&level
-  let level = bit1*supply
-  alter vb1 dc = $&level
-  let level = bit2*supply
-  alter vb2 dc = $&level
-  let level = bit3*supply
-  alter vb3 dc = $&level
-  let level = bit4*supply
-  alter vb4 dc = $&level
-  let level = bit5*supply
-  alter vb5 dc = $&level
-  op
-  let outs[code] = v(out)
-  let code = code + 1
+* all 64 codes in one sweep
+dc vcode 0 63 1
+let trim_out = v(out)
+set sweep = $curplot
+setplot const
+let outs = {$sweep}.trim_out
+if length(outs) ne 64
+  echo "Error: the code sweep did not give 64 codes"
 end
 
 * out must stay inside the second stage's range at every code
@@ -98,12 +82,7 @@ let known = vector(2)
 let trial = vector(2)
 let residual = vector(2)
 let side = 0
-alter vb0 dc = 0
-alter vb1 dc = 0
-alter vb2 dc = 0
-alter vb3 dc = 0
-alter vb4 dc = 0
-alter vb5 dc = $&supply
+alter vcode dc = 32
 alter vshort dc = $&supply
 op
 let known[0] = 0.3 - v(out) - 2e-6
@@ -111,22 +90,12 @@ let known[1] = 0.3 - v(out) + 2e-6
 while side < 2
   let level = known[side]
   alter vknown dc = $&level
-  alter vb0 dc = 0
-  alter vb1 dc = 0
-  alter vb2 dc = 0
-  alter vb3 dc = 0
-  alter vb4 dc = 0
-  alter vb5 dc = $&supply
+  alter vcode dc = 32
   alter vshort dc = $&supply
   op
   let trial[side] = v(out)
   if trial[side] > 0.3
-    alter vb0 dc = $&supply
-    alter vb1 dc = $&supply
-    alter vb2 dc = $&supply
-    alter vb3 dc = $&supply
-    alter vb4 dc = $&supply
-    alter vb5 dc = 0
+    alter vcode dc = 31
     op
     if v(out) > 0.3
       echo "Error: the search would not settle on code 31 above the boundary"
@@ -157,25 +126,20 @@ let held = vector(6)
 let index = 0
 foreach celsius 20 35
   set temp = $celsius
-  alter vb0 dc = 0
-  alter vb1 dc = 0
-  alter vb2 dc = 0
-  alter vb3 dc = 0
-  alter vb4 dc = 0
-  alter vb5 dc = $&supply
-  op
-  let held[index] = v(out)
-  alter vb0 dc = $&supply
-  alter vb1 dc = $&supply
-  alter vb2 dc = $&supply
-  alter vb3 dc = $&supply
-  alter vb4 dc = $&supply
-  alter vb5 dc = 0
-  op
-  let held[index + 1] = v(out)
-  alter vb5 dc = $&supply
-  op
-  let held[index + 2] = v(out)
+  * codes 31 and 32 either side of the carry, then 63 reached from 62, each pair in one sweep
+  dc vcode 31 32 1
+  let drift_out = v(out)
+  set sweep = $curplot
+  setplot const
+  let swept = {$sweep}.drift_out
+  let held[index] = swept[1]
+  let held[index + 1] = swept[0]
+  dc vcode 62 63 1
+  let drift_out = v(out)
+  set sweep = $curplot
+  setplot const
+  let swept = {$sweep}.drift_out
+  let held[index + 2] = swept[1]
   let index = index + 3
 end
 let trim_room = held[2] - (held[0] + held[1])/2

@@ -57,19 +57,21 @@ The code found at start-up is held until the next `cal_en`. Because the unit cur
 
 ## Blocks
 
-| Block | File | Function |
-|---|---|---|
-| ota_core | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias. The layout script reads every size from the netlist and draws the core with the kit's PCells (all six blocks in `doc/layout.png`) |
-| bias | netlist/bias.spice | mirrors the 5 uA bench reference to the PMOS gate bias vbp |
-| trim_dac | netlist/trim_dac.spice | 63 binary-weighted PMOS units of about 9 to 12 nA, each 1 by 32 um, steered between the two first-stage nodes. The unit current is a share of the OTA's tail current with a 1/T correction, and a search cell moves the threshold by half a step while `short` is high (written by netlist/trim_dac.py) |
-| comparator | netlist/comparator.spice | PMOS-input StrongARM latch with an SR latch |
-| input_switch | netlist/input_switch.spice | CMOS transmission gates that tie the non-inverting input to the reference node during calibration |
-| feedback | netlist/feedback.spice | rppd network, Rf = 2.475 MOhm and Rg = 20 kOhm |
-| sonzero | netlist/sonzero.spice | top level with kit buffers on every digital line and estimated wire loads between the blocks |
-| cal_ctrl | rtl/cal_ctrl.sv | SAR controller, run in ngspice through d_cosim and Verilator (rtl/cal_cosim.sv) |
-| logic bench | rtl/tb/, benches/logic.sh | self-checking Icarus testbench of cal_ctrl around a behavioural model of the loop, and the reset test |
-| flow | flow/ | the kit's stock OpenROAD flow on cal_ctrl at its slow and fast corners with a 5 % derate (flow/run.sh) |
-| model | model/ | error and noise model in Python (numpy, scipy), fed by block simulations at the corner that signoff gives it (`python3 -B -m model`) |
+Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at the commit of the results above. `doc/layout.png` shows the six blocks side by side.
+
+| Block | Drawn | Area | File | Function |
+|---|---|---|---|---|
+| ota_core | yes | 158.6 x 82.3 um, 13054 um2 | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias; pair and loads common-centroid with end dummies |
+| bias | yes | 25.3 x 16.1 um, 407 um2 | netlist/bias.spice, layout/bias.py | mirrors the 5 uA bench reference to the PMOS gate bias vbp through a cascoded NMOS mirror, the mirror pair interdigitated with a dummy at each end |
+| trim_dac | yes | 171.8 x 110.0 um, 18905 um2 | netlist/trim_dac.py, netlist/trim_dac.spice, layout/trim_dac.py | 63 binary-weighted PMOS units, each 1 by 32 um, steered between the two first-stage nodes. The unit current is a share of the OTA's tail current with a 1/T correction, and a search cell moves the threshold by half a step while `short` is high. The units sit in one array with end dummies and common-centroid bit groups, the divider in its own array (netlist written by netlist/trim_dac.py) |
+| comparator | yes | 66.0 x 37.9 um, 2500 um2 | netlist/comparator.spice, layout/comparator.py | PMOS-input StrongARM latch with an SR latch, drawn as mirrored twins with equal wiring and shields on both sides of the latch, kickback dummies kept |
+| input_switch | yes | 21.5 x 11.4 um, 244 um2 | netlist/input_switch.spice, layout/input_switch.py | CMOS transmission gates, mirrored twins, that tie the non-inverting input to the reference node during calibration |
+| feedback | yes | 118.3 x 44.1 um, 5216 um2 | netlist/feedback.py, netlist/feedback.spice, layout/feedback.py | rppd network, Rf = 2.475 MOhm and Rg = 20 kOhm, as 125 strips of one width side by side, Rg in the middle and a dummy strip at each end (netlist written by netlist/feedback.py) |
+| sonzero | no | | netlist/sonzero.spice | top level with kit buffers on every digital line. The estimated wire loads (`cw_` capacitors) that remain are all on nets between blocks; none lies inside a drawn block. They stay until the macro is assembled |
+| cal_ctrl | by the stock flow | | rtl/cal_ctrl.sv | SAR controller, run in ngspice through d_cosim and Verilator (rtl/cal_cosim.sv) |
+| logic bench | | | rtl/tb/, benches/logic.sh | self-checking Icarus testbench of cal_ctrl around a behavioural model of the loop, and the reset test |
+| flow | | | flow/ | the kit's stock OpenROAD flow on cal_ctrl at its slow and fast corners with a 5 % derate (flow/run.sh) |
+| model | | | model/ | error and noise model in Python (numpy, scipy), fed by block simulations at the corner that signoff gives it (`python3 -B -m model`) |
 
 ## Commands
 
@@ -80,8 +82,8 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Ope
 | `make` | builds the d_cosim library and the generated netlist, runs `signoff run` on every configuration in `signoff/` and prints the results table |
 | `make test` | what CI runs: the build, the Python tests, `make rules`, then `signoff run` on every configuration |
 | `make sim BENCH=loop CORNER=tt` | one bench at one corner while designing |
-| `make layout` | draws the OTA core into `build/gds/ota_core.gds` (never committed) |
-| `make rules` | measures the kit's rules LU.b and wide-metal spacing on the drawn core with `layout/rules.py` |
+| `make layout` | draws the six analog blocks into `build/gds/` (never committed) |
+| `make rules` | measures the kit's rules LU.b and wide-metal spacing on every drawn block with `layout/rules.py` |
 | `make layout-png` | draws the six blocks side by side into `doc/layout.png` |
 | `make crossings` | runs `loop`, `trim`, `closed_loop` and `calibration` at the crossings of `benches/crossings.toml`, outside CI |
 | `make logic` | runs the logic testbench and the reset test in Icarus |

@@ -107,3 +107,15 @@ The `comparator` bench gave a threshold of +4.13 mV on the first drawing against
 ## Input switch's input coupled to the signal and reference lines
 
 The first extraction of the input switch put 2.2 fF between `inp` and the `sig` and `ref` lines, from Metal2 lines drawn in parallel over the switch. The vias now sit at the ends of the strips, and the coupling is 1.53 fF; the noise row is 3.3717 uVrms at tt on the extraction, the same as on the schematic to the fourth digit.
+
+## Trim reach of 2.75 mV at slow_cold on the drawn DAC
+
+The `trim_dac` configuration's first CI run gave trim_up 2.75 mV at slow_cold with the DAC extracted and the core schematic; the step into code 63 was -2.47 mV against 0.17 mV for every other code. The bench started a new operating point at each code, and at code 63 ngspice's Newton iterations stopped with the unit bias `vbt` 30 mV above its value at code 62, although nothing at vbt changes with bit 0; with a nodeset at the old value the same code gave a normal step. The bench now decodes one code source into the six bits and walks the codes in one DC sweep, each code starting from the last one's solution, and reads the drift's codes from two short sweeps, 31 to 32 and 62 to 63. Reach at slow_cold is 5.39 mV; the figures at tt are those of the old bench to the fourth digit.
+
+## Layout fault builds failing in the kit's PCell library
+
+In the first CI run with six drawn blocks, the replica_ratio fault of `signoff/sonzero.toml` failed in its build, so it was not a catch: the kit's PCell library writes a preprocessed copy of each module to the temporary folder under a fixed name, and the faults' copies of the project, drawing at the same time, removed each other's copy (`bondpad_code.py` not found). `make layout` now gives each checkout its own temporary folder under `build/tmp`.
+
+## Calibration bench four times slower with every block extracted
+
+With all six blocks extracted, one `calibration` run took 295 to 603 s against 87 s with only the comparator extracted, for the same 13600 time points. Half of the extra time came from the feedback network's extraction, whose 125 strips each add a floating conductor coupled to its neighbours (848 capacitors). With 16 runs for the specification's rows, CI used 203 CPU-minutes. The `calibration` and `function` benches now run with a 500 ns step and reltol=1e-3 in their transients; at tt seed 1 every figure of the old settings was reproduced within 2e-5 of its value at 46 % of the CPU time. The `input_range` sweep takes 20 uV steps (the 1 % points moved by 0.2 %), and the `trim` bench walks its codes in a DC sweep with the bits as ideal levels (76 s a run at tt against about 110 s). Removing the six bit buffers from the trim bench changed which devices the fixed seeds draw, so its four mismatch samples are new draws: the carry step at tt reads 0.968 to 1.104 against 0.956 to 1.072 before.
