@@ -42,7 +42,8 @@ csat sat 0 10f
 .control
 save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.short)
-option reltol=1e-3
+* KLU, ngspice's other sparse solver, gave the same figures to 5e-5 in 40 % of the time (tt, seed 1)
+option reltol=1e-3 klu
 run
 let supply = v(vdd)[0]
 let half = supply/2

@@ -36,6 +36,8 @@ btemp celsius 0 v=temper
 rtemp celsius 0 1meg
 
 .control
+* KLU as in the trim bench (ngspice's .noise does not run on it, so only the DC benches use it)
+option klu
 * loop vectors live in the const plot, where every later op plot can reach them
 op
 let rail = v(vdd)

@@ -118,4 +118,4 @@ In the first CI run with six drawn blocks, the replica_ratio fault of `signoff/s
 
 ## Calibration bench four times slower with every block extracted
 
-With all six blocks extracted, one `calibration` run took 295 to 603 s against 87 s with only the comparator extracted, for the same 13600 time points. Half of the extra time came from the feedback network's extraction, whose 125 strips each add a floating conductor coupled to its neighbours (848 capacitors). With 16 runs for the specification's rows, CI used 203 CPU-minutes. The `calibration` and `function` benches now run with a 500 ns step and reltol=1e-3 in their transients; at tt seed 1 every figure of the old settings was reproduced within 2e-5 of its value at 46 % of the CPU time. The `input_range` sweep takes 20 uV steps (the 1 % points moved by 0.2 %), and the `trim` bench walks its codes in a DC sweep with the bits as ideal levels (76 s a run at tt against about 110 s). Removing the six bit buffers from the trim bench changed which devices the fixed seeds draw, so its four mismatch samples are new draws: the carry step at tt reads 0.968 to 1.104 against 0.956 to 1.072 before.
+With all six blocks extracted, one `calibration` run took 295 to 603 s against 87 s with only the comparator extracted, for the same 13600 time points. Half of the extra time came from the feedback network's extraction, whose 125 strips each add a floating conductor coupled to its neighbours (848 capacitors). With 16 runs for the specification's rows, CI used 203 CPU-minutes. The `calibration` and `function` benches now run with a 500 ns step and reltol=1e-3 in their transients; at tt seed 1 every figure of the old settings was reproduced within 2e-5 of its value at 46 % of the CPU time. ngspice's KLU solver took another 60 % off the calibration run, with the figures unchanged to 5e-5, and half off `offset_held`; the benches that run .noise keep the default solver, since ngspice refuses .noise on KLU. The `input_range` sweep takes 20 uV steps (the 1 % points moved by 0.2 %), and the `trim` bench walks its codes in a DC sweep with the bits as ideal levels (76 s a run at tt against about 110 s). Removing the six bit buffers from the trim bench changed which devices the fixed seeds draw, so its four mismatch samples are new draws: the carry step at tt reads 0.968 to 1.104 against 0.956 to 1.072 before.
