@@ -37,21 +37,25 @@ def parse(text):
     return totals[-1], devices
 
 
+def instances(cells, subckt):
+    """Name, nets and model of every X instance of a subcircuit in the cells, names in lower case."""
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", cells, re.M | re.S | re.I)
+    if not body:
+        raise ValueError(f"no {subckt} subcircuit in the cells")
+    for line in body[0].splitlines()[1:]:
+        words = line.lower().split()
+        if words and words[0].startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            yield words[0], nets[:-1], nets[-1]
+
+
 def core_roles(cells):
     """Budget line of every device of the ota_core subcircuit, found from its model and nets.
 
     The extracted core names its devices X0, X1 and so on, one for each finger, so the
     schematic's names cannot be used."""
-    body = re.search(r"^\.subckt\s+ota_core\b.*?^\.ends", cells, re.M | re.S | re.I)
-    if not body:
-        raise ValueError("no ota_core subcircuit in the cells")
     roles = {}
-    for line in body[0].splitlines()[1:]:
-        words = line.lower().split()
-        if not words or not words[0].startswith("x"):
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        model = nets.pop()
+    for name, nets, model in instances(cells, "ota_core"):
         if model.endswith("pmos") and nets[1] in ("inp", "inn"):
             role = "pair"
         elif model.endswith("nmos") and nets[1] == "trim_a" and {nets[0], nets[2]} & {"trim_a", "trim_b"}:
@@ -60,7 +64,7 @@ def core_roles(cells):
             role = "degeneration"
         else:
             role = "ota_other"
-        roles[words[0]] = role
+        roles[name] = role
     if not {"pair", "load", "degeneration"} <= set(roles.values()):
         raise ValueError("the ota_core subcircuit lacks the pair, its loads or their degeneration")
     return roles
@@ -70,17 +74,10 @@ def feedback_roles(cells):
     """rg for the resistor between inn and ref, rf for the other resistors of the feedback subcircuit.
 
     A drawn network is extracted with its strips renamed X0, X1 and so on."""
-    body = re.search(r"^\.subckt\s+feedback\b.*?^\.ends", cells, re.M | re.S | re.I)
-    if not body:
-        raise ValueError("no feedback subcircuit in the cells")
     roles = {}
-    for line in body[0].splitlines()[1:]:
-        words = line.lower().split()
-        if not words or not words[0].startswith("x"):
-            continue
-        nets = [word for word in words[1:] if "=" not in word]
-        if nets.pop() == "rppd":
-            roles[words[0]] = "rg" if set(nets[:2]) == {"inn", "ref"} else "rf"
+    for name, nets, model in instances(cells, "feedback"):
+        if model == "rppd":
+            roles[name] = "rg" if set(nets[:2]) == {"inn", "ref"} else "rf"
     if sorted(roles.values()).count("rg") != 1 or "rf" not in roles.values():
         raise ValueError("the feedback subcircuit needs one resistor from inn to ref and at least one more")
     return roles

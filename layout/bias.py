@@ -1,7 +1,7 @@
 """Layout of the bias mirror, drawn with the kit's PCells from the sizes in netlist/bias.spice."""
 import os
 
-from draw import Mos, dummy_strap, gate_bus, hwire, label, ntap, ptap, read_devices, rect, strip_to, via, vwire
+from draw import Mos, dummy_strap, gate_bus, hwire, label, ntap, ptap, read_devices, rect, ring, strip_to, via, vwire
 import draw
 
 DEV = read_devices(os.path.join(draw.ROOT, "netlist", "bias.spice"), "bias")
@@ -89,12 +89,7 @@ def build():
     W = b3.x1 + 0.31 + 1.4 + 0.78
 
     # vss ring
-    ptap(0, W, 0)
-    ptap(0, W, H - 0.78)
-    ptap(1.2, H - 1.2, 0, vertical=True)
-    ptap(1.2, H - 1.2, W - 0.78, vertical=True)
-    rect("Metal1", 0.09, 0.09, 0.69, H - 0.09)
-    rect("Metal1", W - 0.69, 0.09, W - 0.09, H - 0.09)
+    ring(W, H)
     label("vss", "Metal1", 0.39, H / 2)
 
     # nref: xb4's sources down onto the mirror's gate bus

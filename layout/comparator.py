@@ -1,7 +1,7 @@
 """Layout of the comparator, drawn with the kit's PCells from the devices in netlist/comparator.spice."""
 import os
 
-from draw import SW, Mos, gate_contacts, hwire, label, ntap, pcell, ptap, read_devices, rect, snap, um, via, vwire
+from draw import SW, Mos, gate_contacts, hwire, label, ntap, pcell, ptap, read_devices, rect, ring, snap, um, via, vwire
 import draw
 
 DEV = read_devices(os.path.join(draw.ROOT, "netlist", "comparator.spice"), "comparator")
@@ -205,12 +205,7 @@ def build():
     H = snap(max(core_top + RING, cap["l"] + 1.2 + 0.18))
 
     # ----- ring and strip (vss)
-    ptap(0, W, 0)
-    ptap(0, W, H - RING)
-    ptap(1.2, H - 1.2, 0, vertical=True)
-    ptap(1.2, H - 1.2, W - RING, vertical=True)
-    rect("Metal1", 0.09, 0.09, 0.69, H - 0.09)
-    rect("Metal1", W - 0.69, 0.09, W - 0.09, H - 0.09)
+    ring(W, H, RING)
     ptap(1.2, H - 1.2, 2 * XC - RING, vertical=True)
     rect("Metal1", 2 * XC - 0.69, 0.09, 2 * XC - 0.09, H - 0.09)
     ptap(1.2, 2 * XC - 1.2, y_ps)

@@ -184,6 +184,16 @@ def ptap(x1, x2, y, vertical=False):
         rect("Metal1", x1, y + 0.09, x2, y + 0.69)
 
 
+def ring(W, H, width=0.78):
+    """Substrate-tie ring inside a W by H box, with Metal1 over its four sides."""
+    ptap(0, W, 0)
+    ptap(0, W, H - width)
+    ptap(1.2, H - 1.2, 0, vertical=True)
+    ptap(1.2, H - 1.2, W - width, vertical=True)
+    rect("Metal1", 0.09, 0.09, 0.69, H - 0.09)
+    rect("Metal1", W - 0.69, 0.09, W - 0.09, H - 0.09)
+
+
 def ntap(x1, x2, y):
     """N-well tie 1 um wide (NBL.a) from x1 to x2 with its Metal1 over the whole length; returns its centre y."""
     pcell("ntap1", {"w": um(round(x2 - x1, 3)), "l": "1u"}, x1, y)

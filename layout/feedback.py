@@ -3,7 +3,7 @@ import os
 
 import klayout.db as db
 
-from draw import hwire, label, pcell, ptap, read_devices, rect, um, via, vwire
+from draw import hwire, label, pcell, ptap, read_devices, rect, ring, um, via, vwire
 import draw
 
 DEV = read_devices(os.path.join(draw.ROOT, "netlist", "feedback.spice"), "feedback")
@@ -66,12 +66,7 @@ def build():
     H = top + sum(PAD) / 2 + JOG[1] + 0.3 + 0.78
 
     # vss ring
-    ptap(0, W, 0)
-    ptap(0, W, H - 0.78)
-    ptap(1.2, H - 1.2, 0, vertical=True)
-    ptap(1.2, H - 1.2, W - 0.78, vertical=True)
-    rect("Metal1", 0.09, 0.09, 0.69, H - 0.09)
-    rect("Metal1", W - 0.69, 0.09, W - 0.09, H - 0.09)
+    ring(W, H)
     label("vss", "Metal1", 0.39, H / 2)
     for x, bottom, upper in dummies:
         vwire("Metal1", x, 0.39, H - 0.39, 0.46)
