@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
+The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The plan's part "Beyond the specification" (every block drawn, offset held over temperature, chopped mode) was read against the specification, the plan, the locks and the built netlists, by hand calculation and operating-point and transient runs on the schematic, and gave R19 to R22; a reading of the locks against the rule that only the specification's rows are locked added R23. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed against the specification before any design work, by readi
      - Two 200 um2 input devices alone exceed the noise row (5.7 uV at tt).
      - serious
      - Input devices of 720 um2 each (360 by 2 um).
-     - ``flicker_pmos`` (one device at 4 uA, run outside CI by ``make sim BENCH=flicker_pmos``) gives 5.25e-10 V2 um2 at 1 Hz at tt against the hand value of 4.8e-10, and 6.54e-10 at slow_hot. ``closed_loop`` prints each group's share of the integrated noise (noise_pair_uvrms and the others).
+     - ``flicker_pmos`` (one device at 4 uA from the supply, its gate at 0.3 V) runs in CI under the reported row pair_flicker (2.29 uVrms at tt, 2.10 to 2.56 over the corners, in the clean-clone CI run at 23e9cb7) and gives 5.31e-10 V2 um2 at 1 Hz at tt (``make sim BENCH=flicker_pmos`` before that run) against the hand value of 4.8e-10. ``closed_loop`` prints each group's share of the integrated noise (noise_pair_uvrms and the others).
    * - R3
      - The mirror-pole rule and the load flicker cannot both be met with plain loads.
      - serious
@@ -65,7 +65,7 @@ The plan was reviewed against the specification before any design work, by readi
    * - R11
      - Once the core is drawn, the planted replica fault patches only the netlist, every bench simulates the extraction of the unchanged GDS, and the fault is no longer caught.
      - serious
-     - ``layout/ota_core.py`` reads every device's size from ``netlist/ota_core.spice``, and the fault has ``build = "make layout"``. The model-moving fault, trim_divider_output, is in the trim DAC, which stays schematic.
+     - ``layout/ota_core.py`` reads every device's size from ``netlist/ota_core.spice``, and the fault has ``build = "make layout"``. Since the trim DAC is drawn too, its fault trim_divider_output also has ``build = "make layout"`` (R21).
      - The faults check of ``signoff run signoff/sonzero.toml`` (replica_ratio, pm on the rebuilt extraction).
    * - R12
      - The model could not see any offset spread, since signoff's header loads mismatch only for rows with samples.
@@ -102,5 +102,30 @@ The plan was reviewed against the specification before any design work, by readi
      - minor
      - The figure is reported as the offset at the reset code and is named so in the README.
      - ``calibration`` offset_before_mv.
+   * - R19
+     - Chopping around the first stage leaves an offset that one calibration code cannot remove: the current that V(B) - V(A) drives through the output conductances of the pair and the loads lands on B in both phases while the chopped trim flips. Nominal devices on the schematic: 0.006 mV at tt up to 0.496 mV at slow_mos_fast_passives.
+     - serious
+     - The crossed phase gets its own code from a second search with ``chop`` high and the decision inverted; ``chop`` stays low whenever ``chop_en`` is low; chop_offset at most 0.2 mV; the unchopped term printed at every corner.
+     - Comes with the chopped mode, the plan's next step, which is not built yet: ``loop`` sys_offset and the ``chopped`` bench's chop_offset, chop_ripple and chop_cal_time at every corner and seed. No run covers it yet.
+   * - R20
+     - CI's time for the drawn blocks and the chopped mode was not budgeted, and a 2-core machine must end within 120 minutes.
+     - minor
+     - ``.ci/run`` prints its wall and CPU time (user and system of all its processes). Where the drawn blocks made CI longer, benches were shortened, never a row's corners or seeds: the long transients take 500 ns steps with reltol=1e-3, the input range 20 uV steps, and the trim bench walks its codes in one DC sweep (``doc/failures.md``, "Calibration bench four times slower with every block extracted").
+     - ``.ci/run`` on a clean clone of 23e9cb7 printed 14.2 min of wall time and 79.3 CPU-minutes on 8 cores; the first run with every block drawn had taken 35.9 min and 203 CPU-minutes. The README gives both figures of the final run.
+   * - R21
+     - Once the trim DAC is drawn, its divider fault (one output device instead of two) would stop reaching the simulation if the layout script drew a fixed list of devices.
+     - minor
+     - ``layout/trim_dac.py`` takes its devices from ``netlist/trim_dac.py``'s output, and every fault on a drawn block has ``build = "make layout"``.
+     - The faults check of ``signoff run signoff/sonzero.toml`` with the DAC drawn: in the clean-clone CI run at 23e9cb7 trim_divider_output failed trim_up at every corner (2.34 to 2.88 mV on the redrawn DAC), so it was caught.
+   * - R22
+     - The input switch's and the bias block's locked rows cannot see their drawings: the noise row fails only near 570 kOhm of switch resistance, the ugb row only near a 38 % loss of bias current.
+     - minor
+     - For the bias block, project rows that the drawing moves: the tail and second-stage currents within 5 % of 8 and 40 uA at tt. The switch carries no DC current and its charge settles through the bridge's 5 kOhm in about 0.1 us, so DRC, LVS and its noise row judge its drawing, and it gets no project row.
+     - ``signoff run signoff/bias.toml`` in the clean-clone CI run at 23e9cb7: tail 8.153 uA and second stage 40.89 uA on the extracted bias (tt). ``signoff run signoff/input_switch.toml`` in the same run: zero DRC errors, an LVS match, and the noise row on the extracted switch at four corners (3.78 uVrms at worst).
+   * - R23
+     - The comparator's lock named a threshold of 2.5 mV at its inputs, which is the plan's budget and not a row of the specification.
+     - minor
+     - The comparator's locked row is the specification's offset after calibration on the whole circuit with the comparator extracted; the threshold is a project row in the same configuration.
+     - ``signoff run signoff/comparator.toml`` in the clean-clone CI run at 23e9cb7: offset (locked, ``calibration``, four seeds, four corners, 0.093 mV at worst) and threshold (project, ``comparator`` bench, nominal devices, 0.11 to 0.28 mV), with the planted layout fault comparator_latch_wire caught by threshold.
 
 The replica of the nulling resistor was left to the design. Its current source (``xm12``) keeps 0.21 V across it at slow_cold against 0.14 V of saturation voltage, from the first circuit's ``loop`` runs on the schematic. ``loop`` still prints replica_headroom_v on the extracted core.

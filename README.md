@@ -20,44 +20,61 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit bc8b8cf, run on 2026-12-25. Every bench simulates the OTA core from its C extraction (Magic, `parasitics = "c"`) and the other blocks from their schematic netlists, with the calibration logic in d_cosim where the row says so. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 23 min 31 s of wall time on 8 cores. The longest single bench run was `function` at tt (663 s), the `model` bench took 77 s a corner and the stock flow 98 s.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 23e9cb7, run on 2026-12-25: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's buffers come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder, read for every bench of this run) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 14.2 min of wall time on 8 cores and 79.3 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end). The longest single bench run was `function` at tt (199 s).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| phase margin, unity feedback into 2 pF | at least 55 deg | 75.3 deg (75.3 to 89.4) | fast_cold | extracted core |
-| unity-gain bandwidth into 2 pF | at least 4 MHz | 6.42 MHz (6.42 to 9.16) | slow_hot | extracted core |
-| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.74 to 40.11 dB | slow_mos_fast_passives, slow_hot | extracted core |
-| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.77 uVrms | slow_hot | extracted core (.noise) |
-| PSRR at 1 kHz (stretch) | at least 60 dB | 65.6 dB | slow_hot | extracted core |
-| trim reach, each side | at least 4 mV | 4.30 mV | slow_mos_fast_passives | extracted core |
-| offset after calibration | at most 0.5 mV | 0.076 mV | slow_hot, seed 1 | extracted core with logic |
-| offset after calibration (stretch) | at most 0.2 mV | 0.076 mV | slow_hot, seed 1 | extracted core with logic |
-| offset at the reset code (reported) | none | 0.006 to 0.306 mV | | extracted core with logic |
-| calibration time from enable | at most 300 us | 259.5 us | every corner | extracted core with logic |
-| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.69 to 40.15 dB | fast_cold, slow_hot | extracted core with logic |
-| gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | extracted core with logic |
-| supply current | at most 180 uA | 81.0 uA | tt | extracted core with logic (transient) |
-| held-code drift over 15 K (project row) | at most 0.16 mV | 0.072 mV | slow_mos_fast_passives | extracted core |
-| carry step over the mean step (project row) | at most 1.2 | 1.085 | tt, seed 3 | extracted core |
-| model noise against the transistors | within 1 dB | -0.0005 dB | fast_cold | model against extracted core |
+| phase margin, unity feedback into 2 pF | at least 55 deg | 79.1 deg (79.1 to 90.5) | fast_cold | core, bias and DAC extracted |
+| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.92 MHz (5.92 to 7.97) | slow_hot | core, bias and DAC extracted |
+| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.74 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted |
+| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.78 uVrms (3.08 to 3.78) | slow_hot | six blocks extracted (.noise) |
+| PSRR at 1 kHz (stretch) | at least 60 dB | 79.7 dB | slow_hot | six blocks extracted |
+| trim reach, each side | at least 4 mV | 4.61 mV (4.61 to 5.64) | fast_cold | core, bias and DAC extracted |
+| offset after calibration | at most 0.5 mV | 0.092 mV | slow_hot, seed 3 | six blocks extracted, with logic |
+| offset after calibration (stretch) | at most 0.2 mV | 0.092 mV | slow_hot, seed 3 | six blocks extracted, with logic |
+| offset at the reset code (reported) | none | 0.110 to 0.603 mV | | six blocks extracted, with logic |
+| calibration time from enable | at most 300 us | 259.5 us | every run | six blocks extracted, with logic |
+| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.71 to 40.11 dB | fast_cold, seed 3 (low end) | six blocks extracted, with logic |
+| gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | six blocks extracted, with logic |
+| supply current | at most 180 uA | 69.8 uA | tt | six blocks extracted, with logic (transient) |
+| offset of a held code at 0 C and 70 C (project row) | at most 0.5 mV | 0.331 mV | fast_cold, seed 4 | six blocks extracted |
+| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.074 mV | fast_cold | core, bias and DAC extracted |
+| carry step over the mean step (project row) | at most 1.2 | 1.104 (0.968 to 1.104) | tt, seed 2 | core, bias and DAC extracted |
+| model noise against the transistors | within 1 dB | -0.0004 dB | fast_cold | model against the extractions |
 | calibration yield at 0.5 mV (stretch) | none | 100 % of 100000 draws | every corner | model |
+| calibration yield at 0.1 mV (reported) | none | 98.0 % (98.0 to 99.9) | fast_cold | model |
+| residual that 99.9 % of the draws stay within (reported) | none | 0.128 mV | fast_cold | model |
+| one input-pair device, gate-referred noise 1 Hz to 1 kHz (reported) | none | 2.29 uV at tt (2.10 to 2.56) | | one device, schematic |
 | logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus |
 | setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7999.1 and 0.128 ns | | stock OpenROAD flow |
 | violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
 
-Both configurations ended SIGNOFF PASS. The drawn core's own configuration, `signoff/ota_core.toml`, has zero DRC errors, an LVS match, the phase margin and bandwidth above on its extraction at the four corners of its lock, and its planted layout fault caught: the substrate-tie strip left out, which `make rules` catches. On the core as drawn, `make rules` put every N+ area within 11.4 um of a substrate tie (LU.b) and found no wide-metal spacing error. The core measures 158.6 by 82.3 um (13054 um2 in the drawing script's box, 13069 um2 as signoff reads it). The three planted faults of `signoff/sonzero.toml` were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two (trim_up, the model's reach falls from 4.81 to 2.45 mV), and a controller with one settling period a bit (logic_bench).
+Each drawn block's own configuration has zero DRC errors, an LVS match and its locked row on its extraction at the four corners of its lock, with the other blocks as schematics:
 
-The offset after calibration is the residual of the search, which the DAC's search cell keeps within half a step (at most 0.080 mV at 70 C). The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
+| Configuration | Locked row on the extraction | Project rows on the extraction | Planted fault |
+|---|---|---|---|
+| `ota_core` | pm 79.4 deg, ugb 5.95 MHz | none | tie_strip, caught by `make rules` |
+| `trim_dac` | trim reach 4.61 mV | carry step 0.94 (0.83 to 0.94) | none; the divider fault of `sonzero` is drawn through `make layout` |
+| `comparator` | offset after calibration 0.093 mV | threshold at its own inputs 0.28 mV, fast_cold (0.11 to 0.28) (at most 2.5 mV) | comparator_latch_wire, caught by threshold |
+| `input_switch` | noise 3.78 uVrms | none (see R22 of `doc/design_review.rst`) | none |
+| `feedback` | gain 39.76 to 40.11 dB | none | none |
+| `bias` | ugb 6.08 MHz | tail 8.15 uA and second stage 40.9 uA at tt (within 5 % of 8 and 40 uA) | none |
 
-Every row of the specification is measured and met. [The datasheet](doc/datasheet.md) gives the design for users, with the curves, the calibration timing and the input range. `signoff/pending` holds one row, the kit's LU.b check, which cannot see the planted tie-strip fault and for which `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges (`make crossings`, outside CI).
+The carry step reads differently in `trim_dac` and in `sonzero` because a fixed seed gives a different draw in a netlist of different content (the core is a schematic in one and extracted in the other), so their four samples are different draws.
+
+The planted faults of `signoff/sonzero.toml` and of the drawn blocks were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two on the redrawn DAC (trim_up, 2.34 mV at fast_cold), a controller with one settling period a bit (logic_bench), the comparator's latch output drawn 13 um longer on one side (threshold), and the core's tie strip left out (`make rules`). On every drawn block `make rules` put each N+ area within 14.7 um of a substrate tie (LU.b, worst in the trim DAC) and found no wide-metal spacing error.
+
+The offset after calibration is the residual of the search. The search cell moves the threshold by half a step, but the comparator's own offset, referred to the input, and the carry step widen it: over the model's drawn cases the largest residual for a code inside the range is 0.163 mV at fast_cold (0.121 to 0.163 over the corners) (`model`, cal_residual_max_in_range_mv), and 99.9 % of the cases stay within 0.128 mV. The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
+
+Every row of the specification is measured and met. [The datasheet](doc/datasheet.md) gives the design for users, with the curves, the calibration timing, the input range and the drawn blocks. `signoff/pending` holds one row, the kit's LU.b check, which cannot see the planted tie-strip fault and for which `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn.
 
 ## Recalibration
 
-The code found at start-up is held until the next `cal_en`. Because the unit current is a share of the tail current with a 1/T correction, a code that trims 4 mV moves by at most 0.072 mV over 15 K (`trim`, drift_15k_mv, worst at slow_mos_fast_passives; 0.036 mV at tt), about 5 uV/K. With a residual of at most 0.08 mV after the search, the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. To hold 0.2 mV, the host must pulse `cal_en` again once the patch has moved 25 K from the temperature of the last calibration. These figures cover the trim's drift only. The drift of the amplifier's own mismatch offset over temperature was not simulated.
+The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together. Its worst offset is 0.331 mV (fast_cold, seed 4, calibrated at 0 C and held at 70 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The worst drift rate is about 4.7 uV/K (fast_cold, from the code's offset at 0 C to its offset at 70 C); the trim's own part is at most 0.074 mV over 15 K (`trim`, drift_15k_mv). To hold the 0.2 mV stretch bar, the host must pulse `cal_en` again once the patch has moved 20 K from the temperature of the last calibration: the residual after the search is at most 0.092 mV in the calibration bench, and 4.7 uV/K over 20 K adds about 0.094 mV.
 
 ## Blocks
 
-Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at the commit of the results above. `doc/layout.png` shows the six blocks side by side.
+Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at commit 23e9cb7. `doc/layout.png` shows the six blocks side by side.
 
 | Block | Drawn | Area | File | Function |
 |---|---|---|---|---|
