@@ -44,11 +44,24 @@ build/cal_cosim.so: rtl/cal_cosim.sv rtl/cal_ctrl.sv
 	cd build/vlnggen && ngspice -n vlnggen -- --top-module cal_cosim $(abspath $^)
 	mv build/vlnggen/.so $@
 
-# every configuration, whole; the last line of each run is its verdict
+# Every configuration, whole, in two lanes: the whole circuit on three quarters of the cores, and the
+# drawn blocks one after another on the rest, so that neither lane's long last runs leave cores idle.
+# Each run's output is printed after both lanes have ended; the last line of each is its verdict.
+CORES := $(shell nproc)
+WHOLE_CORES := $(shell echo $$(( $(CORES) * 3 / 4 > 1 ? $(CORES) * 3 / 4 : 1 )))
+BLOCK_CORES := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+BLOCK_CONFIGS := $(filter-out signoff/sonzero.toml,$(CONFIGS))
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
-	  test -f build/signoff/$$(basename $$config .toml)/spec/table.md && cat build/signoff/$$(basename $$config .toml)/spec/table.md; \
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	run() { name=$$(basename $$1 .toml); signoff run -j $$2 $$1 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; }; \
+	run signoff/sonzero.toml $(WHOLE_CORES) & \
+	for config in $(BLOCK_CONFIGS); do run $$config $(BLOCK_CORES); done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2> /dev/null)" = 0 || status=1; \
+	  test -f build/signoff/$$name/spec/table.md && cat build/signoff/$$name/spec/table.md; \
 	done; exit $$status
 
 # what CI runs
@@ -84,6 +97,17 @@ flow:
 .PHONY: datasheet-png
 datasheet-png:
 	python3 doc/plot_datasheet.py build/signoff/sonzero $$(git rev-parse --short HEAD)
+
+# the input pair's flicker from seeded sources, one transient per mode on two cores (30 min), outside CI
+FLICKER := build/flicker_transient
+.PHONY: flicker-transient
+flicker-transient:
+	rm -rf $(FLICKER)
+	python3 benches/flicker_pwl.py $(FLICKER)
+	cd $(FLICKER)/straight && ngspice -b run.sp > run.log 2>&1 & straight=$$!; \
+	cd $(FLICKER)/chopped && ngspice -b run.sp > run.log 2>&1; chopped=$$?; \
+	wait $$straight && test $$chopped = 0
+	python3 benches/flicker_spectrum.py $(FLICKER) --plot doc/flicker_transient.png
 
 # the kit's rules LU.b and wide-metal spacing, measured on every drawn block
 .PHONY: rules

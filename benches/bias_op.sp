@@ -13,7 +13,8 @@ xdac vbp 0 0 0 0 0 vdd 0 trim_a trim_b vdd 0 trim_dac
 * unity feedback at 0.3 V behind the bridge's 5 kOhm, 2 pF sampler
 vcm cm 0 0.3
 rsrc cm inp 5k
-xota inp out out vbp trim_a trim_b vdd 0 ota_core
+* choppers held straight
+xota inp out out vbp trim_a trim_b vdd 0 vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control

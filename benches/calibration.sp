@@ -7,6 +7,7 @@ Sonzero start-up calibration, whole circuit with cal_ctrl in d_cosim, one mismat
 .include netlist/comparator.spice
 .include netlist/input_switch.spice
 .include netlist/feedback.spice
+.include netlist/chop_driver.spice
 .include netlist/sonzero.spice
 
 vsup vdd 0 {vdd}
@@ -29,7 +30,8 @@ rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rcal cal_src cal_en 1k
 
-xdut vdd 0 iref sig ref out clk rst_n cal_en done sat sonzero
+* straight mode, chop_en low
+xdut vdd 0 iref sig ref out clk rst_n cal_en done sat 0 sonzero
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 cdone done 0 10f
 csat sat 0 10f

@@ -7,6 +7,7 @@ Sonzero input range of the closed loop, DC sweep of the bridge imbalance, static
 .include netlist/comparator.spice
 .include netlist/input_switch.spice
 .include netlist/feedback.spice
+.include netlist/chop_driver.spice
 .include netlist/sonzero.spice
 
 vsup vdd 0 {vdd}
@@ -22,16 +23,18 @@ rref_bottom ref 0 10k
 * the input is the bridge's open-circuit imbalance, in series with its 5 kOhm
 vin sig mid dc 0
 
-* mid code 32, signal mode, comparator idle
+* mid code 32, signal mode, comparator idle, choppers straight
 vcode5 trim5 0 {vdd}
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp sonzero_analog
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control
 * The gain is a derivative of out over steps of 20 uV (2 mV at out), so the solution must be
-* far tighter than reltol=1e-4 allows for the 1 % points to stand above its noise. reltol=1e-7
-* loses the operating point at tt.
-option reltol=1e-6 vntol=1e-9 abstol=1e-14
+* far tighter than reltol=1e-4 allows for the 1 % points to stand above its noise. With the
+* choppers' switches in the core, reltol=1e-6 and abstol=1e-14 left ngspice without an operating
+* point at most points of the sweep at slow_cold; at tt, where both run, reltol=1e-5 put the 1 % points
+* within 0.2 % of those of reltol=1e-6.
+option reltol=1e-5 vntol=1e-8 abstol=1e-12
 let start = -4m
 let stop = 12m
 * 20 uV put the 1 % points within 0.2 % of those of 10 uV steps (tt) in half the time

@@ -9,12 +9,21 @@ from pathlib import Path
 # Budget lines outside the OTA core and the feedback, matched on the device path in the summary
 GROUPS = [
     ("switch", r"\.xswitch\."),
-    ("bias", r"\.xbias\.|\.xdac\."),
+    ("bias", r"\.xbias\."),
+    ("dac", r"\.xdac\."),
     ("bridge", r"^r(sig|ref)_"),
 ]
 CORE = re.compile(r"\.xota\.(x[^.]+)\.")
 FEEDBACK = re.compile(r"\.xfeedback\.(x[^.]+)\.")
-LINES = ["pair", "load", "degeneration", "ota_other", "rg", "rf"] + [name for name, _ in GROUPS] + ["other"]
+LINES = ["pair", "load", "degeneration", "chopper", "ota_other", "rg", "rf"] + [name for name, _ in GROUPS] + ["other"]
+
+# Chopped mode: lines whose noise the choppers move to the chopping frequency. The trim DAC's
+# currents enter at the pair's drains, inside CH2.
+CHOPPED = {"pair", "load", "degeneration", "dac"}
+CHOP_WINDOW_HZ = (49.5e3, 50.5e3)
+CHOP_BANDS = {"chop_noise_uvrms": (1.0, 1e3), "chop_noise_eeg_uvrms": (0.5, 100.0)}
+# centres of the 20 % wide windows of the density points, as benches/closed_loop.sp runs them
+DENSITY_POINTS = (1, 3, 10, 30, 100, 300, 1000)
 
 ENTRY = re.compile(r"^inoise_total_(\S+) = (\S+)\s*$")
 TOTAL = re.compile(r"^inoise_total = (\S+)\s*$")
@@ -56,12 +65,14 @@ def core_roles(cells):
     schematic's names cannot be used."""
     roles = {}
     for name, nets, model in instances(cells, "ota_core"):
-        if model.endswith("pmos") and nets[1] in ("inp", "inn"):
+        if model.endswith("pmos") and nets[1] in ("g1", "g2"):
             role = "pair"
-        elif model.endswith("nmos") and nets[1] == "trim_a" and {nets[0], nets[2]} & {"trim_a", "trim_b"}:
+        elif model.endswith("nmos") and nets[1] == "a" and {nets[0], nets[2]} & {"la", "lb"}:
             role = "load"
         elif model == "rppd" and {"sy", "sx"} & set(nets[:2]):
             role = "degeneration"
+        elif model.endswith("nmos") and nets[1] in ("straight", "crossed"):
+            role = "chopper"
         else:
             role = "ota_other"
         roles[name] = role
@@ -83,36 +94,88 @@ def feedback_roles(cells):
     return roles
 
 
-def shares(total, devices, roles, feedback, tolerance=0.05):
-    """RSS of each budget line in uV, checked against the total."""
+def line_of(device, roles, feedback):
+    """Budget line of one device path of the summary."""
+    if core := CORE.search(device):
+        if core[1] not in roles:
+            raise ValueError(f"{device} is not a device of the ota_core subcircuit")
+        return roles[core[1]]
+    if part := FEEDBACK.search(device):
+        if part[1] not in feedback:
+            raise ValueError(f"{device} is not a resistor of the feedback subcircuit")
+        return feedback[part[1]]
+    return next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
+
+
+def powers(total, devices, roles, feedback, tolerance=0.05):
+    """Noise power of each budget line in V2, checked against the total."""
     groups = dict.fromkeys(LINES, 0.0)
     for device, value in devices.items():
-        if core := CORE.search(device):
-            if core[1] not in roles:
-                raise ValueError(f"{device} is not a device of the ota_core subcircuit")
-            group = roles[core[1]]
-        elif part := FEEDBACK.search(device):
-            if part[1] not in feedback:
-                raise ValueError(f"{device} is not a resistor of the feedback subcircuit")
-            group = feedback[part[1]]
-        else:
-            group = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
-        groups[group] += value ** 2
+        groups[line_of(device, roles, feedback)] += value ** 2
     summed = math.sqrt(sum(groups.values()))
     if not math.isclose(summed, total, rel_tol=tolerance):
         raise ValueError(f"the device entries add up to {summed:.4g} V, the total is {total:.4g} V")
-    return {name: 1e6 * math.sqrt(power) for name, power in groups.items()}
+    return groups
+
+
+def shares(total, devices, roles, feedback, tolerance=0.05):
+    """RSS of each budget line in uV, checked against the total."""
+    return {name: 1e6 * math.sqrt(power)
+            for name, power in powers(total, devices, roles, feedback, tolerance).items()}
+
+
+def chopped(band, band_hz, window, window_hz):
+    """Estimate of the chopped mode's rms in uV over a band.
+
+    band and window are the line powers of a straight .noise run over the band and over a window
+    at the chopping frequency. A chopped line's density below the chopping frequency is taken as
+    its density in the window, so its power scales with the band's width; every other line keeps
+    the power it has in the band."""
+    width = band_hz[1] - band_hz[0]
+    span = window_hz[1] - window_hz[0]
+    if width <= 0 or span <= 0:
+        raise ValueError("a band or the window has no width")
+    power = sum(window[name] * width / span if name in CHOPPED else band[name] for name in LINES)
+    return 1e6 * math.sqrt(power)
+
+
+def densities(point_hz, point, window, window_hz):
+    """Straight and chopped-estimate input-referred densities in nV/rtHz at one point.
+
+    point holds the line powers over a window from 0.9 to 1.1 times point_hz."""
+    width = 0.2 * point_hz
+    span = window_hz[1] - window_hz[0]
+    straight = sum(point.values()) / width
+    estimate = sum(window[name] / span if name in CHOPPED else point[name] / width for name in LINES)
+    return 1e9 * math.sqrt(straight), 1e9 * math.sqrt(estimate)
 
 
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    summary = Path(sys.argv[1]) if len(sys.argv) > 1 else run / "noise_summary.txt"
-    netlists = [Path(arg) for arg in sys.argv[2:]] or [run / "cells.spice", run / "run.sp"]
-    total, devices = parse(summary.read_text())
     # The core is in the cells where the configuration lists it, otherwise in the deck
-    text = "\n".join(path.read_text() for path in netlists)
-    for name, value in shares(total, devices, core_roles(text), feedback_roles(text)).items():
-        print(f"noise_{name}_uvrms = {value:.4g}")
+    text = "\n".join((run / name).read_text() for name in ("cells.spice", "run.sp"))
+    roles, feedback = core_roles(text), feedback_roles(text)
+
+    def lines(name):
+        return powers(*parse((run / name).read_text()), roles, feedback)
+
+    band = lines("noise_summary.txt")
+    for name, power in band.items():
+        print(f"noise_{name}_uvrms = {1e6 * math.sqrt(power):.4g}")
+
+    # chopped-mode estimates, from the 1 Hz to 1 kHz run and from the run of the EEG band
+    window = lines("noise_summary_chop.txt")
+    eeg = lines("noise_summary_eeg.txt")
+    print(f"noise_eeg_uvrms = {1e6 * math.sqrt(sum(eeg.values())):.4g}")
+    for (name, band_hz), straight in zip(CHOP_BANDS.items(), (band, eeg)):
+        print(f"{name} = {chopped(straight, band_hz, window, CHOP_WINDOW_HZ):.4g}")
+
+    # density points for the datasheet
+    rows = ["frequency_hz straight_nv estimate_nv"]
+    for point_hz in DENSITY_POINTS:
+        straight, estimate = densities(point_hz, lines(f"noise_density_{point_hz}"), window, CHOP_WINDOW_HZ)
+        rows.append(f"{point_hz} {straight:.5g} {estimate:.5g}")
+    (run / "chop_noise_density.txt").write_text("\n".join(rows) + "\n")
 
 
 if __name__ == "__main__":

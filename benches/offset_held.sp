@@ -7,6 +7,7 @@ Sonzero offset of a held code over temperature, one mismatch sample
 .include netlist/comparator.spice
 .include netlist/input_switch.spice
 .include netlist/feedback.spice
+.include netlist/chop_driver.spice
 .include netlist/sonzero.spice
 
 vsup vdd 0 {vdd}
@@ -28,7 +29,7 @@ vb3 trim3 0 0
 vb4 trim4 0 0
 vb5 trim5 0 0
 vshort short 0 0
-xdut vdd 0 iref sig ref out trim0 trim1 trim2 trim3 trim4 trim5 short 0 cmp sonzero_analog
+xdut vdd 0 iref sig ref out trim0 trim1 trim2 trim3 trim4 trim5 short 0 cmp 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 * temperature sensor for the control section

@@ -31,7 +31,8 @@ xdac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd 0 trim_dac
 vcm cm 0 0.3
 rsrc cm src 5k
 vknown inp src 0
-xota inp out out vbp trim_a trim_b vdd 0 ota_core
+* choppers held straight
+xota inp out out vbp trim_a trim_b vdd 0 vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control

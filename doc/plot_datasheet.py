@@ -77,6 +77,25 @@ def read_noise(folder):
     return {"frequency": frequency, "density": density}
 
 
+def read_chop_density(folder):
+    """Straight and chopped-estimate densities at the points benches/noise_shares.py writes."""
+    path = Path(folder) / "chop_noise_density.txt"
+    frequency, straight, estimate = read_columns(path, ["frequency_hz", "straight_nv", "estimate_nv"])
+    increasing(path, "frequency", frequency)
+    if frequency[0] <= 0 or min(straight) <= 0 or min(estimate) <= 0:
+        raise DataError(f"{path}: frequency or density is not positive")
+    return {"frequency": frequency, "straight": straight, "estimate": estimate}
+
+
+def read_chopped(folder):
+    path = Path(folder) / "chopped.txt"
+    time, error, code = read_columns(path, ["time_s", "error_v", "trim_code"])
+    increasing(path, "time", time)
+    if min(code) < -0.5 or max(code) > CODES - 0.5:
+        raise DataError(f"{path}: trim code outside 0 to {CODES - 1}")
+    return {"time": time, "error": error, "code": code}
+
+
 def read_trim(folder):
     path = Path(folder) / "trim_transfer.txt"
     codes, out = read_columns(path, ["trim_code", "out_v"], rows=CODES)
@@ -155,15 +174,17 @@ def collect(run):
     noise = bench_folder(spec, "closed_loop", "tt")
     trim = bench_folder(spec, "trim", "tt")
     calibration = bench_folder(spec, "calibration", "tt", samples=True)
+    chopped = bench_folder(spec, "chopped", "slow_mos_fast_passives", samples=True)
     sources = {source_text(read_cells(folder)) for folder in loop.values()}
     if len(sources) != 1:
         raise DataError(f"{spec / 'loop'}: the corners ran different netlists")
     return {
         "loop": ({corner: read_loop(folder) for corner, folder in loop.items()}, sources.pop()),
-        "noise": (read_noise(noise), source_text(read_cells(noise))),
+        "noise": (read_noise(noise), read_chop_density(noise), source_text(read_cells(noise))),
         "trim": (read_trim(trim), source_text(read_cells(trim))),
         "calibration": (read_calibration(calibration), source_text(read_cells(calibration)),
                         calibration.name),
+        "chopped": (read_chopped(chopped), source_text(read_cells(chopped)), chopped.name),
     }
 
 
@@ -206,14 +227,19 @@ def plot_loop(plt, loops, source, caption, path):
     finish(plt, figure, f"Source: {source}. {caption}", path)
 
 
-def plot_noise(plt, noise, source, caption, path):
+def plot_noise(plt, noise, chopped, source, caption, path):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
-    axes.loglog(noise["frequency"], [1e9 * value for value in noise["density"]])
+    axes.loglog(noise["frequency"], [1e9 * value for value in noise["density"]], label="straight, .noise")
+    axes.loglog(chopped["frequency"], chopped["estimate"], marker="o", markersize=3,
+                label="chopped, estimate")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise (nV/rtHz)")
     axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
     axes.set_title("Input-referred noise density with the bridge source, tt", fontsize=10)
-    finish(plt, figure, f"Source: {source}. {caption}", path)
+    note = ("The chopped curve is an estimate: .noise with the choppers straight, the pair, loads, "
+            "degeneration and trim DAC at their density at 50 kHz.")
+    finish(plt, figure, f"{note} Source: {source}. {caption}", path)
 
 
 def plot_trim(plt, trim, source, caption, path):
@@ -248,6 +274,22 @@ def plot_calibration(plt, calibration, source, sample, caption, path):
     finish(plt, figure, f"Source: {source}, cal_ctrl in d_cosim. {caption}", path)
 
 
+def plot_chopped(plt, chopped, source, sample, caption, path):
+    figure, (error, code) = plt.subplots(
+        2, 1, sharex=True, figsize=(6.4, 4.6), gridspec_kw={"height_ratios": [3, 1.5]})
+    time = [1e6 * value for value in chopped["time"]]
+    error.plot(time, [1000 * value for value in chopped["error"]], linewidth=0.8)
+    error.set_ylabel("out - ref (mV)")
+    code.plot(time, chopped["code"], linewidth=0.8)
+    code.set_ylabel("trim code")
+    code.set_xlabel("time (us)")
+    for axes in (error, code):
+        axes.grid(True, linewidth=0.3)
+    error.set_title(f"Chopping after both searches, then a 1 mV bridge step, {sample.replace('_', ' ')}",
+                    fontsize=10)
+    finish(plt, figure, f"Source: {source}, cal_ctrl in d_cosim. {caption}", path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder, such as build/signoff/sonzero")
@@ -268,6 +310,7 @@ def main(argv=None):
     plot_noise(plt, *data["noise"], caption, out / "input_noise.png")
     plot_trim(plt, *data["trim"], caption, out / "trim_transfer.png")
     plot_calibration(plt, *data["calibration"], caption, out / "calibration.png")
+    plot_chopped(plt, *data["chopped"], caption, out / "chopped.png")
 
 
 if __name__ == "__main__":

@@ -30,6 +30,7 @@ OFFSET_LIMIT = 0.5e-3   # V, row model_yield
 OFFSET_FINE = 0.2e-3    # V, the stretch bar of offset_fine
 OFFSET_FINER = 0.1e-3   # V, reported, where the yield begins to fall
 TOP_LEVEL = Path("netlist/sonzero.spice")
+CHOP_DRIVER = Path("netlist/chop_driver.spice")
 
 
 def figure(name, value):
@@ -80,7 +81,7 @@ def main():
         "rth": passive["ref"]["resistance"],
     }
     model_rms = noise.model_rms(p, *BAND)
-    transistor_rms, cl_frequency, cl_density = blocks.closed_loop_noise(setup, TOP_LEVEL)
+    transistor_rms, cl_frequency, cl_density = blocks.closed_loop_noise(setup, TOP_LEVEL, CHOP_DRIVER)
     density_error = 10 * np.log10(noise.input_density(cl_frequency, p) / cl_density)
 
     # calibration yield over drawn offsets, through cal_ctrl's search

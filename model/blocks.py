@@ -56,7 +56,7 @@ xbias iref vbp vdd 0 bias
 vb5 b5 0 {{vdd}}
 xdac vbp 0 0 0 0 0 b5 0 trim_a trim_b vdd 0 trim_dac
 vcm inp 0 dc {BRIDGE_CM} ac 1
-xota inp out out vbp trim_a trim_b vdd 0 ota_core
+xota inp out out vbp trim_a trim_b vdd 0 vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 {CONTROL}op
 let node_trim_a = v(trim_a)
@@ -136,7 +136,7 @@ ita vdd trim_a dc {half:.10g}
 itb vdd trim_b dc {half:.10g}
 vcm cm 0 {BRIDGE_CM}
 rsrc cm inp 5k
-xota inp out out vbp trim_a trim_b vdd 0 ota_core
+xota inp out out vbp trim_a trim_b vdd 0 vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 {CONTROL}op
 let ota_offset = v(out) - {BRIDGE_CM}
@@ -316,12 +316,13 @@ alter isw dc = 0
     return result
 
 
-def closed_loop_noise(setup, top_level):
+def closed_loop_noise(setup, top_level, chop_driver):
     """Transistor .noise of the closed loop with the bridge, as benches/closed_loop.sp runs it.
 
     Whole analog path at mid code in signal mode, input the bridge's open-circuit imbalance,
     1 Hz to 1 kHz at 20 points a decade. Returns the rms in V and the input-referred density."""
-    analog = spice.subcircuit(Path(top_level).read_text(), "sonzero_analog")
+    analog = spice.subcircuit(Path(top_level).read_text(), "sonzero_analog") + \
+        spice.subcircuit(Path(chop_driver).read_text(), "chop_driver")
     deck = setup.preamble("Sonzero model: transistor .noise of the closed loop with the bridge") + \
         analog + f"""
 vsup vdd 0 {{vdd}} ac 0
@@ -333,7 +334,7 @@ rref_top top ref 10k
 rref_bottom ref 0 10k
 vin sig mid dc 0 ac 1
 vcode5 trim5 0 {{vdd}}
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp sonzero_analog
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 {CONTROL}op
 let closed_offset = v(out) - v(ref)

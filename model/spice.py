@@ -28,11 +28,21 @@ BENIGN = re.compile(r"OSDI\(debug\).*WARNING: V\(.*\) voltage is greater than sp
 RESULT = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
+# A singular matrix on the way to an operating point is no failure when gmin stepping then
+# completes: with ideal trim currents the choppers' nodes start from a cluster with no DC path.
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RECOVERED = re.compile(r"gmin stepping completed", re.IGNORECASE)
+
+
 def check_log(log):
     """Raise on the first line of an ngspice log that reports a failure."""
-    for line in log.splitlines():
-        if FAILURE.search(line) and not BENIGN.search(line):
-            raise SimulationError(f"ngspice reports: {line.strip()}")
+    lines = log.splitlines()
+    for index, line in enumerate(lines):
+        if not FAILURE.search(line) or BENIGN.search(line):
+            continue
+        if SINGULAR.search(line) and any(RECOVERED.search(later) for later in lines[index + 1:index + 4]):
+            continue
+        raise SimulationError(f"ngspice reports: {line.strip()}")
 
 
 def parse_results(log, names):

@@ -60,6 +60,19 @@ def test_a_log_that_reports_a_failure_fails(line):
         spice.check_log(LOG + line + "\n")
 
 
+def test_a_singular_matrix_that_gmin_stepping_resolves_passes():
+    spice.check_log(LOG + "Warning: singular matrix:  check node xota.a\n\n"
+                    "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_a_singular_matrix_left_unresolved_fails():
+    with pytest.raises(SimulationError, match="singular"):
+        spice.check_log(LOG + "Warning: singular matrix:  check node xota.a\n"
+                        "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    with pytest.raises(SimulationError, match="singular"):
+        spice.check_log("Warning: singular matrix:  check node xota.a\n" + LOG)
+
+
 def write(path, text):
     path.write_text(text)
     return path

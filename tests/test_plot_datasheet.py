@@ -11,7 +11,8 @@ GOOD = CASES / "datasheet"
 GARBLED = CASES / "datasheet_garbled"
 
 READERS = [plot_datasheet.read_loop, plot_datasheet.read_noise, plot_datasheet.read_trim,
-           plot_datasheet.read_calibration, plot_datasheet.read_cells]
+           plot_datasheet.read_calibration, plot_datasheet.read_cells, plot_datasheet.read_chop_density,
+           plot_datasheet.read_chopped]
 
 
 def test_loop_columns():
@@ -29,6 +30,15 @@ def test_noise_and_calibration_columns():
     assert calibration["error"][2] == pytest.approx(-0.2)
     assert calibration["code"] == [0, 32, 48, 44]
     assert calibration["done"][3] == 1.2 and calibration["short"][3] == 0
+
+
+def test_chopped_columns():
+    density = plot_datasheet.read_chop_density(GOOD)
+    assert density["frequency"] == [1, 10, 100]
+    assert density["straight"][0] == 920 and density["estimate"][2] == 23
+    chopped = plot_datasheet.read_chopped(GOOD)
+    assert chopped["time"][1] == pytest.approx(515e-6)
+    assert chopped["error"][1] == pytest.approx(-0.007) and chopped["code"] == [30, 33, 30]
 
 
 def test_trim_reach_matches_the_bench():
