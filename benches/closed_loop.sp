@@ -21,14 +21,11 @@ rref_top top ref 10k
 rref_bottom ref 0 10k
 
 * the input is the bridge's open-circuit imbalance, in series with its 5 kOhm
-vin sig mid dc 0 ac 1 pwl(0 0 60u 0 60.01u 1m)
+vin sig mid dc 0 ac 1
 
-* mid code 32, signal mode, comparator idle
+* mid code 32, signal mode, comparator idle, choppers straight
 vcode5 trim5 0 {vdd}
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp chop sonzero_analog
-
-* choppers straight, crossed from 20 us in the closing transient
-vchop chop 0 dc 0 pwl(0 0 20u 0 20.01u {vdd})
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control
@@ -66,31 +63,5 @@ print noise_uvrms
 setplot previous
 set wr_singlescale wr_vecnames
 wrdata input_noise.txt inoise_spectrum
-
-* Chopped-mode estimate, summed by benches/noise_shares.py. A 1 kHz window at the chopping
-* frequency gives each chopped device's density there; the EEG band gives the others' share.
-noise v(out,ref) vin lin 21 49.5k 50.5k 1
-print all > noise_summary_chop.txt
-noise v(out,ref) vin dec 20 0.5 100 1
-print all > noise_summary_eeg.txt
-
-* each device's density at seven points of the band, from a 20 % wide window around each, for the
-* datasheet's plot of the estimate
-foreach centre 1 3 10 30 100 300 1000
-  let low = 0.9*$centre
-  let high = 1.1*$centre
-  noise v(out,ref) vin lin 3 $&low $&high 1
-  print all > noise_density_$centre
-end
-
-* Gain with the choppers held crossed, to a 1 mV bridge step at 60 us, 40 us after chop rises. It is
-* a transient from the straight operating point, because with chop high ngspice found no operating
-* point of the chop driver's kit cells at slow_cold.
-tran 100n 110u
-let error = v(out) - v(ref)
-meas tran crossed_before find error at=59u
-meas tran crossed_after find error at=110u
-let gain_crossed_db = 20*log10(abs(crossed_after - crossed_before)/1m)
-print gain_crossed_db
 .endc
 .end

@@ -22,8 +22,8 @@ LINES = ["pair", "load", "degeneration", "chopper", "ota_other", "rg", "rf"] + [
 CHOPPED = {"pair", "load", "degeneration", "dac"}
 CHOP_WINDOW_HZ = (49.5e3, 50.5e3)
 CHOP_BANDS = {"chop_noise_uvrms": (1.0, 1e3), "chop_noise_eeg_uvrms": (0.5, 100.0)}
-# centres of the 20 % wide windows of the density points, as benches/closed_loop.sp runs them
-DENSITY_POINTS = (1, 3, 10, 30, 100, 300, 1000)
+# centres of the 20 % wide windows of the density points, as benches/chop_noise.sp runs them
+DENSITY_POINTS = (1, 10, 100, 1000)
 
 ENTRY = re.compile(r"^inoise_total_(\S+) = (\S+)\s*$")
 TOTAL = re.compile(r"^inoise_total = (\S+)\s*$")
@@ -162,6 +162,10 @@ def main():
     band = lines("noise_summary.txt")
     for name, power in band.items():
         print(f"noise_{name}_uvrms = {1e6 * math.sqrt(power):.4g}")
+    if sys.argv[1:] == []:
+        return
+    if sys.argv[1:] != ["--chopped"]:
+        raise ValueError(f"unknown arguments {sys.argv[1:]}")
 
     # chopped-mode estimates, from the 1 Hz to 1 kHz run and from the run of the EEG band
     window = lines("noise_summary_chop.txt")

@@ -172,6 +172,7 @@ def collect(run):
     spec = spec_folder(run)
     loop = {corner: bench_folder(spec, "loop", corner) for corner in LOOP_CORNERS}
     noise = bench_folder(spec, "closed_loop", "tt")
+    chop_noise = bench_folder(spec, "chop_noise", "tt")
     trim = bench_folder(spec, "trim", "tt")
     calibration = bench_folder(spec, "calibration", "tt", samples=True)
     chopped = bench_folder(spec, "chopped", "slow_mos_fast_passives", samples=True)
@@ -180,7 +181,7 @@ def collect(run):
         raise DataError(f"{spec / 'loop'}: the corners ran different netlists")
     return {
         "loop": ({corner: read_loop(folder) for corner, folder in loop.items()}, sources.pop()),
-        "noise": (read_noise(noise), read_chop_density(noise), source_text(read_cells(noise))),
+        "noise": (read_noise(noise), read_chop_density(chop_noise), source_text(read_cells(noise))),
         "trim": (read_trim(trim), source_text(read_cells(trim))),
         "calibration": (read_calibration(calibration), source_text(read_cells(calibration)),
                         calibration.name),

@@ -135,7 +135,7 @@ def test_density_point_replaces_the_chopped_lines():
     assert estimate == pytest.approx(1e9 * (1e-16 + 1e-18) ** 0.5, rel=1e-9)
 
 
-def run_main(monkeypatch, capsys, tmp_path, cells, deck, summaries=("chop", "eeg")):
+def run_main(monkeypatch, capsys, tmp_path, cells, deck, summaries=("chop", "eeg"), arguments=("--chopped",)):
     (tmp_path / "noise_summary.txt").write_text(SUMMARY)
     for name in summaries:
         (tmp_path / f"noise_summary_{name}.txt").write_text(SUMMARY)
@@ -144,7 +144,7 @@ def run_main(monkeypatch, capsys, tmp_path, cells, deck, summaries=("chop", "eeg
     (tmp_path / "cells.spice").write_text(cells)
     (tmp_path / "run.sp").write_text(deck)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(sys, "argv", ["noise_shares.py"])
+    monkeypatch.setattr(sys, "argv", ["noise_shares.py", *arguments])
     noise_shares.main()
     return capsys.readouterr().out
 
@@ -187,6 +187,17 @@ def test_core_found_in_the_deck(monkeypatch, capsys, tmp_path):
 def test_missing_chopped_summary_fails(monkeypatch, capsys, tmp_path):
     with pytest.raises(OSError):
         run_main(monkeypatch, capsys, tmp_path, FEEDBACK, CELLS, summaries=("eeg",))
+
+
+def test_shares_alone_need_no_chopped_runs(monkeypatch, capsys, tmp_path):
+    out = run_main(monkeypatch, capsys, tmp_path, FEEDBACK, CELLS, summaries=(), arguments=())
+    assert "noise_pair_uvrms = 5\n" in out and "chop_noise" not in out
+    assert not (tmp_path / "chop_noise_density.txt").exists()
+
+
+def test_unknown_argument_fails(monkeypatch, capsys, tmp_path):
+    with pytest.raises(ValueError):
+        run_main(monkeypatch, capsys, tmp_path, FEEDBACK, CELLS, arguments=("--chop",))
 
 
 def test_core_in_neither_file_fails(monkeypatch, capsys, tmp_path):

@@ -119,3 +119,31 @@ In the first CI run with six drawn blocks, the replica_ratio fault of `signoff/s
 ## Calibration bench four times slower with every block extracted
 
 With all six blocks extracted, one `calibration` run took 295 to 603 s against 87 s with only the comparator extracted, for the same 13600 time points. Half of the extra time came from the feedback network's extraction, whose 125 strips each add a floating conductor coupled to its neighbours (848 capacitors). With 16 runs for the specification's rows, CI used 203 CPU-minutes. The `calibration` and `function` benches now run with a 500 ns step and reltol=1e-3 in their transients; at tt seed 1 every figure of the old settings was reproduced within 2e-5 of its value at 46 % of the CPU time. ngspice's KLU solver took another 60 % off the calibration run, with the figures unchanged to 5e-5, and half off `offset_held`; the benches that run .noise keep the default solver, since ngspice refuses .noise on KLU. The `input_range` sweep takes 20 uV steps (the 1 % points moved by 0.2 %), and the `trim` bench walks its codes in a DC sweep with the bits as ideal levels (76 s a run at tt against about 110 s). Removing the six bit buffers from the trim bench changed which devices the fixed seeds draw, so its four mismatch samples are new draws: the carry step at tt reads 0.968 to 1.104 against 0.956 to 1.072 before.
+
+## Chop edges carried the drains' charge into x
+
+The first `chopped` runs left both phases within a fraction of a step of zero, yet the output jumped by +66 mV at every chop edge, in both directions, and decayed over about 3 us (slow_mos_fast_passives, nominal devices, all six blocks extracted). The ripple read 73 mV peak to peak, against about 20 mV for one step times the gain, and the spikes added 0.11 mV to the averaged offset. Each edge moves the pair's drains (with the trim DAC's outputs) and the loads' drains from one mirror node to the other, so their capacitance carries the difference V(x) - V(a) across, the same term that chopping leaves as an offset. With 36 kOhm of load degeneration V(x) - V(a) was +18 to +81 mV over the five corners. A longer degeneration resistor lifts a: at 91 um (47 kOhm) the spread was -33 to +33 mV, but CH2's switch at trim_a then ran near cut-off at slow_cold and PSRR fell from 77 to 62 dB. The resistors are now 80 um (42 kOhm): -4 to +13 mV at the four corners of the specification and +58 mV at slow_mos_fast_passives, PSRR 79.7 dB or more on the schematic, and at slow_mos_fast_passives the spike is +52 mV and chop_offset 0.042 to 0.080 mV over four seeds (0.078 to 0.119 mV with 36 kOhm). The spike remains the larger part of the ripple there.
+
+## Crossed operating point lost in the chop driver's cells
+
+With `chop` held high, ngspice found no operating point of the closed loop at slow_cold: gmin stepping, source stepping and the transient operating point all failed, on the schematic with the first core and on the extraction with the second. With ideal phase sources in place of `chop_driver` the same operating point converged, so the kit cells' loop of NAND gates and delay cells is what the solver cannot start from. `closed_loop` now takes gain_crossed from a 1 mV bridge step in a transient that starts from the straight operating point and raises `chop` at 20 us, so the driver switches as it does in the product.
+
+## KLU twice as slow in the crossed phase
+
+The `chopped` bench first ran on KLU like the calibration bench and took 183 s at tt on the schematic, against 84 s with the default solver. After `chop` rose, KLU needed 16 Newton iterations a time point against 4 before. A closed loop held straight and then switched to crossed at 20 us showed the same: 28 iterations a point on KLU against 3 on the default solver, while a loop whose operating point was solved crossed ran at 2. KLU keeps the pivot order of its first factorisation, which was found with the straight switches on. The `chopped` bench runs on the default solver; the straight-only benches keep KLU.
+
+## Chopped bench at 300 CPU-seconds a run
+
+Twenty `chopped` runs of 715 us with every block extracted took 294 s each at tt. The clock now comes from a smooth source (a tanh of a sine with 5 ns edges) instead of a pulse, whose four corners a period were breakpoints that restarted the time step, and the bench averages over one chop period on each side of the bridge step, with the calibration started 40 us earlier: 217 s a run with the same codes, offset to 5e-5 mV and gain to 0.001 dB. Two more settings were tried and dropped: KLU (above), and a 2 us step, with which the straight code moved by one at tt and the CPU time did not fall.
+
+## Input range sweep without an operating point
+
+With the choppers in the core, the `input_range` sweep at reltol=1e-6 and abstol=1e-14 fell back to gmin stepping, source stepping and a transient operating point at most points at slow_cold and had not ended after 16 CPU-minutes. At reltol=1e-5, vntol=1e-8 and abstol=1e-12 it takes 54 s, and at tt, where both settings run, the 1 % points agree within 0.2 %.
+
+## Singular matrix in the model's offset deck
+
+The model's deck that drives the core's drains with ideal trim currents stopped on "singular matrix: check node xota.a" for one seed at tt. The drains, node a and the load drains form a cluster that the first Newton step found with no DC path; dynamic gmin stepping then reached the same operating point that KLU found (to 1e-10). The model accepts a singular-matrix warning only when gmin stepping completes within the next lines; a run left singular still fails.
+
+## Flicker transient with PWL sources and the kit-cell driver
+
+The first seeded flicker runs used PWL voltage sources, which ngspice searches from the start at every step, and a 0.3 s trial took 171 s; B sources with a `pwl()` table in 10 ms pieces have neither cost. With the flicker sources in, the kit-cell chop driver stopped with "timestep too small" at 545 us and spent about 110 points an edge, so the flicker transient drives the phases from ideal pulse sources. Merging breakpoints with `minbreak` halved the time but added 50 to 77 uV of numerical noise, as large as the folded flicker, and was dropped for reltol=2e-3, which moved the output by 6 uV rms against 1e-5 on a 2 ms run.
