@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The plan's part "Beyond the specification" (every block drawn, offset held over temperature, chopped mode) was read against the specification, the plan, the locks and the built netlists, by hand calculation and operating-point and transient runs on the schematic, and gave R19 to R22; a reading of the locks against the rule that only the specification's rows are locked added R23. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
+The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The plan's part "Beyond the specification" (every block drawn, offset held over temperature, chopped mode) was read against the specification, the plan, the locks and the built netlists, by hand calculation and operating-point and transient runs on the schematic, and gave R19 to R22; a reading of the locks against the rule that only the specification's rows are locked added R23. Building the chopped mode added R24 and R25. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +106,12 @@ The plan was reviewed against the specification before any design work, by readi
      - Chopping around the first stage leaves an offset that one calibration code cannot remove: the current that V(B) - V(A) drives through the output conductances of the pair and the loads lands on B in both phases while the chopped trim flips. Nominal devices on the schematic: 0.006 mV at tt up to 0.496 mV at slow_mos_fast_passives.
      - serious
      - The crossed phase gets its own code from a second search with ``chop`` high and the decision inverted; ``chop`` stays low whenever ``chop_en`` is low; chop_offset at most 0.2 mV; the unchopped term printed at every corner.
-     - Comes with the chopped mode, the plan's next step, which is not built yet: ``loop`` sys_offset and the ``chopped`` bench's chop_offset, chop_ripple and chop_cal_time at every corner and seed. No run covers it yet.
+     - ``signoff run signoff/sonzero.toml`` in the clean-clone CI run at f89f876, every block extracted: ``loop`` sys_offset (what one code would leave, nominal devices) -0.024 to +0.421 mV over the five corners; ``chopped``, the whole circuit with the logic through both searches, at five corners and four seeds: chop_offset at most 0.080 mV (slow_mos_fast_passives, seed 1), chop_gain 39.72 to 40.12 dB, chop_cal_time 489.5 to 489.6 us, chop_ripple 6.2 to 54.6 mV; ``loop`` pm_crossed and ``crossed`` gain_crossed met at every corner, and the planted fault ch2_crossed_straight caught by gain_crossed. The ripple comes from the drains' charge at the edges rather than from the two residuals (R24).
    * - R20
      - CI's time for the drawn blocks and the chopped mode was not budgeted, and a 2-core machine must end within 120 minutes.
      - minor
      - ``.ci/run`` prints its wall and CPU time (user and system of all its processes). Where the drawn blocks made CI longer, benches were shortened, never a row's corners or seeds: the long transients take 500 ns steps with reltol=1e-3, the input range 20 uV steps, and the trim bench walks its codes in one DC sweep (``doc/failures.md``, "Calibration bench four times slower with every block extracted").
-     - ``.ci/run`` on a clean clone of 23e9cb7 printed 14.2 min of wall time and 79.3 CPU-minutes on 8 cores; the first run with every block drawn had taken 35.9 min and 203 CPU-minutes. The README gives both figures of the final run.
+     - ``.ci/run`` on a clean clone of 23e9cb7 printed 14.2 min of wall time and 79.3 CPU-minutes on 8 cores; the first run with every block drawn had taken 35.9 min and 203 CPU-minutes. With the chopped mode, the clean-clone run at 833dd84 took 41.1 min and 212.6 CPU-minutes and the one at f89f876 39.2 min and 190.6 CPU-minutes, above the budget of 120 CPU-minutes and the 20 min on 8 cores; on 2 cores that is about 95 min against the limit of 120. The 20 ``chopped`` runs take about 200 CPU-seconds each. Kept: a smooth clock source and shorter windows in ``chopped``, the crossed gain and the noise estimate in benches of their own, two lanes of configurations; dropped: KLU (``doc/failures.md``). The budget is not met and this finding stays open.
    * - R21
      - Once the trim DAC is drawn, its divider fault (one output device instead of two) would stop reaching the simulation if the layout script drew a fixed list of devices.
      - minor
@@ -127,5 +127,16 @@ The plan was reviewed against the specification before any design work, by readi
      - minor
      - The comparator's locked row is the specification's offset after calibration on the whole circuit with the comparator extracted; the threshold is a project row in the same configuration.
      - ``signoff run signoff/comparator.toml`` in the clean-clone CI run at 23e9cb7: offset (locked, ``calibration``, four seeds, four corners, 0.093 mV at worst) and threshold (project, ``comparator`` bench, nominal devices, 0.11 to 0.28 mV), with the planted layout fault comparator_latch_wire caught by threshold.
+
+   * - R24
+     - Each chop edge moves the pair's drains (with the trim DAC's outputs) and the loads' drains from one mirror node to the other, so their capacitance carries V(x) - V(a) across as a charge into x. With 36 kOhm of load degeneration V(x) - V(a) was +18 to +81 mV; at slow_mos_fast_passives ``chopped`` showed a +66 mV spike at every edge, 73 mV of ripple and 0.11 mV of added offset (nominal devices, every block extracted, ``signoff sim`` before the change).
+     - minor
+     - The load degeneration is 42 kOhm (80 um of rppd), which lifts a to -4 to +13 mV of x at the four corners of the specification and +58 mV at slow_mos_fast_passives. At 91 um the spread was centred (-33 to +33 mV), but CH2's switch at trim_a came near cut-off at slow_cold and PSRR fell to 62 dB. The spike stays the larger part of the ripple at slow_mos_fast_passives.
+     - ``chopped`` at slow_mos_fast_passives over four seeds before the CI run: chop_offset 0.042 to 0.080 mV against 0.078 to 0.119 mV with 36 kOhm. The CI run at f89f876: chop_offset at most 0.080 mV, chop_ripple up to 54.6 mV, PSRR 79.7 dB or more. The waveform at slow_mos_fast_passives was read: each phase settles within about 5 us of an edge.
+   * - R25
+     - With the choppers' phases from the kit's standard cells, ngspice found no operating point of the closed loop with ``chop`` held high at slow_cold, so an AC analysis cannot give gain_crossed.
+     - minor
+     - gain_crossed comes from a short transient (``crossed``) that starts from the straight operating point and raises ``chop``, so the driver switches as in the product.
+     - ``crossed`` in the CI run at f89f876: gain_crossed met at every corner; with ideal phase sources the crossed operating point converged, which places the difficulty in the driver's cells (``doc/failures.md``).
 
 The replica of the nulling resistor was left to the design. Its current source (``xm12``) keeps 0.21 V across it at slow_cold against 0.14 V of saturation voltage, from the first circuit's ``loop`` runs on the schematic. ``loop`` still prints replica_headroom_v on the extracted core.

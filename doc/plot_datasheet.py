@@ -286,8 +286,7 @@ def plot_chopped(plt, chopped, source, sample, caption, path):
     code.set_xlabel("time (us)")
     for axes in (error, code):
         axes.grid(True, linewidth=0.3)
-    error.set_title(f"Chopping after both searches, then a 1 mV bridge step, {sample.replace('_', ' ')}",
-                    fontsize=10)
+    error.set_title(f"Chopping and a 1 mV bridge step, {sample.replace('_', ' ')}", fontsize=9)
     finish(plt, figure, f"Source: {source}, cal_ctrl in d_cosim. {caption}", path)
 
 

@@ -1,6 +1,6 @@
 # Sonzero
 
-Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-temperature bridge of a wearable patch, on IHP SG13G2 with 1.2 V devices only. A two-stage Miller OTA in a non-inverting gain of 100 amplifies the bridge's differential voltage. Its nulling resistor is a triode MOS biased from a replica of the second stage, so it tracks 1/gm of that stage at every corner and keeps the compensation zero in place. At start-up a 6-bit SAR loop shorts the inputs, reads the sign of the amplified offset with a StrongARM comparator and sets a trim current DAC in the first-stage load.
+Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-temperature bridge of a wearable patch, on IHP SG13G2 with 1.2 V devices only. A two-stage Miller OTA in a non-inverting gain of 100 amplifies the bridge's differential voltage. Its nulling resistor is a triode MOS biased from a replica of the second stage, so it tracks 1/gm of that stage at every corner and keeps the compensation zero in place. At start-up a 6-bit SAR loop shorts the inputs, reads the sign of the amplified offset with a StrongARM comparator and sets a trim current DAC at the input pair's drains. A chopped mode, selected by the pin `chop_en`, chops the first stage at 50 kHz for EEG-level signals and calibrates a second code for the crossed phase.
 
 ```
             0.6 V
@@ -15,76 +15,92 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
                     +---------Rf------|--|------+
  iref --> bias --- vbp ---------------+  +-- trim_a, trim_b <-- trim_dac <-- trim[5:0]
  out, ref --> comparator --> cmp --> cal_ctrl (SystemVerilog, d_cosim) --+
- clk 100 kHz, rst_n, cal_en --> cal_ctrl --> short, cmp_clk, done, sat
+ clk 100 kHz, rst_n, cal_en, chop_en --> cal_ctrl --> short, cmp_clk, done, sat, chop
+ chop --> chop_driver (kit cells) --> straight, crossed --> choppers CHin, CH2, CH3 in ota_core
 ```
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 23e9cb7, run on 2026-12-25: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's buffers come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder, read for every bench of this run) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 14.2 min of wall time on 8 cores and 79.3 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end). The longest single bench run was `function` at tt (199 s).
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit f89f876, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 39.2 min of wall time on 8 cores and 190.6 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end), above the budget of 120 CPU-minutes (see below). The commit after it changes only the documents, their PNG files and one plot title in `doc/plot_datasheet.py`.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| phase margin, unity feedback into 2 pF | at least 55 deg | 79.1 deg (79.1 to 90.5) | fast_cold | core, bias and DAC extracted |
-| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.92 MHz (5.92 to 7.97) | slow_hot | core, bias and DAC extracted |
+| phase margin, unity feedback into 2 pF | at least 55 deg | 76.6 deg (76.6 to 83.9) | fast_cold | core, bias and DAC extracted |
+| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.48 MHz (5.48 to 7.66) | slow_hot | core, bias and DAC extracted |
 | closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.74 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted |
 | input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.78 uVrms (3.08 to 3.78) | slow_hot | six blocks extracted (.noise) |
-| PSRR at 1 kHz (stretch) | at least 60 dB | 79.7 dB | slow_hot | six blocks extracted |
+| PSRR at 1 kHz (stretch) | at least 60 dB | 79.7 dB (79.7 to 84.4) | slow_hot | six blocks extracted |
 | trim reach, each side | at least 4 mV | 4.61 mV (4.61 to 5.64) | fast_cold | core, bias and DAC extracted |
-| offset after calibration | at most 0.5 mV | 0.092 mV | slow_hot, seed 3 | six blocks extracted, with logic |
-| offset after calibration (stretch) | at most 0.2 mV | 0.092 mV | slow_hot, seed 3 | six blocks extracted, with logic |
-| offset at the reset code (reported) | none | 0.110 to 0.603 mV | | six blocks extracted, with logic |
+| offset after calibration | at most 0.5 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
+| offset after calibration (stretch) | at most 0.2 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
+| offset at the reset code (reported) | none | 0.001 to 0.312 mV | | six blocks extracted, with logic |
 | calibration time from enable | at most 300 us | 259.5 us | every run | six blocks extracted, with logic |
-| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.71 to 40.11 dB | fast_cold, seed 3 (low end) | six blocks extracted, with logic |
+| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.75 to 40.12 dB | fast_cold, seed 4 (low end) | six blocks extracted, with logic |
 | gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | six blocks extracted, with logic |
 | supply current | at most 180 uA | 69.8 uA | tt | six blocks extracted, with logic (transient) |
-| offset of a held code at 0 C and 70 C (project row) | at most 0.5 mV | 0.331 mV | fast_cold, seed 4 | six blocks extracted |
-| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.074 mV | fast_cold | core, bias and DAC extracted |
+| offset of a held code at 0 C and 70 C (project row) | at most 0.5 mV | 0.223 mV | slow_mos_fast_passives, seed 4 | six blocks extracted |
+| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.083 mV | slow_mos_fast_passives | core, bias and DAC extracted |
 | carry step over the mean step (project row) | at most 1.2 | 1.104 (0.968 to 1.104) | tt, seed 2 | core, bias and DAC extracted |
-| model noise against the transistors | within 1 dB | -0.0004 dB | fast_cold | model against the extractions |
+| model noise against the transistors | within 1 dB | -0.0005 dB | fast_cold | model against the extractions |
 | calibration yield at 0.5 mV (stretch) | none | 100 % of 100000 draws | every corner | model |
 | calibration yield at 0.1 mV (reported) | none | 98.0 % (98.0 to 99.9) | fast_cold | model |
-| residual that 99.9 % of the draws stay within (reported) | none | 0.128 mV | fast_cold | model |
+| residual that 99.9 % of the draws stay within (reported) | none | 0.129 mV | fast_cold | model |
 | one input-pair device, gate-referred noise 1 Hz to 1 kHz (reported) | none | 2.29 uV at tt (2.10 to 2.56) | | one device, schematic |
 | logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus |
-| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7999.1 and 0.128 ns | | stock OpenROAD flow |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7998.7 and 0.118 ns | | stock OpenROAD flow |
 | violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
+| **chopped mode (project rows)** | | | | |
+| offset, `out - ref` over one chop period over the run's gain | at most 0.2 mV | 0.080 mV (0.003 to 0.080) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
+| gain to a 1 mV bridge step | 39.5 to 40.5 dB | 39.72 to 40.12 dB | slow_mos_fast_passives, seed 4 (low end) | six blocks extracted, with logic |
+| calibration with both searches, `cal_en` to `done` | at most 600 us | 489.6 us (489.5 to 489.6) | slow_cold, seed 3 | six blocks extracted, with logic |
+| ripple at `out`, peak to peak (reported) | none | 54.6 mV (6.2 to 54.6) | slow_mos_fast_passives, seed 2 | six blocks extracted, with logic |
+| noise 1 Hz to 1 kHz, estimate | at most 1.5 uVrms | 1.21 uVrms (0.94 to 1.21) | slow_hot | six blocks extracted (.noise, estimate) |
+| noise 0.5 to 100 Hz, estimate (reported) | none | 0.54 uVrms (0.39 to 0.54) | slow_hot | six blocks extracted (.noise, estimate) |
+| phase margin, choppers held crossed | at least 55 deg | 76.6 deg (76.6 to 84.0) | fast_cold | core, bias and DAC extracted |
+| closed-loop gain, choppers held crossed | 39.5 to 40.5 dB | 39.75 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted (transient) |
+| offset one code leaves when chopped, nominal devices (reported) | none | -0.024 to +0.421 mV | slow_mos_fast_passives (high end) | core, bias and DAC extracted |
+
+The chopped noise is an estimate: .noise of the closed loop with the choppers straight, each chopped device (pair, loads, degeneration, trim DAC) taken at its density at 50 kHz across the band. A seeded flicker transient outside CI (`make flicker-transient`, schematic, tt, with the netlists and scripts of f89f876) gives 2.615 uVrms straight and 0.154 uVrms chopped for the pair's flicker alone from 10 Hz to 1 kHz. [The datasheet](doc/datasheet.md) describes the chopped mode, its calibration with two searches and its ripple, which is set by the charge the drains carry across at each edge rather than by the two codes.
 
 Each drawn block's own configuration has zero DRC errors, an LVS match and its locked row on its extraction at the four corners of its lock, with the other blocks as schematics:
 
 | Configuration | Locked row on the extraction | Project rows on the extraction | Planted fault |
 |---|---|---|---|
-| `ota_core` | pm 79.4 deg, ugb 5.95 MHz | none | tie_strip, caught by `make rules` |
+| `ota_core` | pm 76.8 deg, ugb 5.51 MHz | none | tie_strip, caught by `make rules` |
 | `trim_dac` | trim reach 4.61 mV | carry step 0.94 (0.83 to 0.94) | none; the divider fault of `sonzero` is drawn through `make layout` |
-| `comparator` | offset after calibration 0.093 mV | threshold at its own inputs 0.28 mV, fast_cold (0.11 to 0.28) (at most 2.5 mV) | comparator_latch_wire, caught by threshold |
+| `comparator` | offset after calibration 0.101 mV | threshold at its own inputs 0.28 mV, fast_cold (0.11 to 0.28) (at most 2.5 mV) | comparator_latch_wire, caught by threshold |
 | `input_switch` | noise 3.78 uVrms | none (see R22 of `doc/design_review.rst`) | none |
 | `feedback` | gain 39.76 to 40.11 dB | none | none |
-| `bias` | ugb 6.08 MHz | tail 8.15 uA and second stage 40.9 uA at tt (within 5 % of 8 and 40 uA) | none |
+| `bias` | ugb 5.65 MHz | tail 8.15 uA and second stage 40.9 uA at tt (within 5 % of 8 and 40 uA) | none |
 
 The carry step reads differently in `trim_dac` and in `sonzero` because a fixed seed gives a different draw in a netlist of different content (the core is a schematic in one and extracted in the other), so their four samples are different draws.
 
-The planted faults of `signoff/sonzero.toml` and of the drawn blocks were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two on the redrawn DAC (trim_up, 2.34 mV at fast_cold), a controller with one settling period a bit (logic_bench), the comparator's latch output drawn 13 um longer on one side (threshold), and the core's tie strip left out (`make rules`). On every drawn block `make rules` put each N+ area within 14.7 um of a substrate tie (LU.b, worst in the trim DAC) and found no wide-metal spacing error.
+The planted faults of `signoff/sonzero.toml` and of the drawn blocks were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two on the redrawn DAC (trim_up), a controller with one settling period a bit (logic_bench), CH2's crossed switches wired as the straight ones on the redrawn core (gain_crossed), the comparator's latch output drawn 13 um longer on one side (threshold), and the core's tie strip left out (`make rules`). On every drawn block `make rules` put each N+ area within 14.7 um of a substrate tie (LU.b, worst in the trim DAC) and found no wide-metal spacing error.
 
-The offset after calibration is the residual of the search. The search cell moves the threshold by half a step, but the comparator's own offset, referred to the input, and the carry step widen it: over the model's drawn cases the largest residual for a code inside the range is 0.163 mV at fast_cold (0.121 to 0.163 over the corners) (`model`, cal_residual_max_in_range_mv), and 99.9 % of the cases stay within 0.128 mV. The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
+The offset after calibration is the residual of the search. The search cell moves the threshold by half a step, but the comparator's own offset, referred to the input, and the carry step widen it: over the model's drawn cases the largest residual for a code inside the range is 0.164 mV at slow_hot (0.122 to 0.164 over the corners) (`model`, cal_residual_max_in_range_mv), and 99.9 % of the cases stay within 0.129 mV. The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
 
-Every row of the specification is measured and met. [The datasheet](doc/datasheet.md) gives the design for users, with the curves, the calibration timing, the input range and the drawn blocks. `signoff/pending` holds one row, the kit's LU.b check, which cannot see the planted tie-strip fault and for which `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn.
+Every row of the specification is measured and met, in the straight mode with the new core. `signoff/pending` holds one row, the kit's LU.b check, which cannot see the planted tie-strip fault and for which `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn or with the choppers.
+
+CI's time is above the project's budget. The 20 `chopped` runs (about 200 CPU-seconds each) and the new benches took CI from 79.3 to 190.6 CPU-minutes, and from 14.2 to 39.2 min of wall time on 8 cores, where the rule is under 20 min. On a 2-core machine the same work would need about 95 min, against the limit of 120 min. Three ways to shorten it were tried and kept (a smooth clock source and shorter windows in `chopped`, the crossed gain and the noise estimate in benches of their own so that `closed_loop` and the CH2 fault's reruns stay short, the two lanes of configurations), and one was dropped (KLU, twice as slow in the crossed phase); `doc/failures.md` has each. It stays open: the next step is a cheaper whole-circuit transient, for example the chopped rows from one run with the calibration bench.
 
 ## Recalibration
 
-The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together. Its worst offset is 0.331 mV (fast_cold, seed 4, calibrated at 0 C and held at 70 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The worst drift rate is about 4.7 uV/K (fast_cold, from the code's offset at 0 C to its offset at 70 C); the trim's own part is at most 0.074 mV over 15 K (`trim`, drift_15k_mv). To hold the 0.2 mV stretch bar, the host must pulse `cal_en` again once the patch has moved 20 K from the temperature of the last calibration: the residual after the search is at most 0.092 mV in the calibration bench, and 4.7 uV/K over 20 K adds about 0.094 mV.
+The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The worst drift rate is about 2.8 uV/K (the same run); the trim's own part is at most 0.083 mV over 15 K (`trim`, drift_15k_mv). To hold the 0.2 mV stretch bar, the host must pulse `cal_en` again once the patch has moved 30 K from the temperature of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 2.8 uV/K over 30 K adds about 0.084 mV.
 
 ## Blocks
 
-Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at commit 23e9cb7. `doc/layout.png` shows the six blocks side by side.
+Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at commit f89f876. `doc/layout.png` shows the six blocks side by side.
 
 | Block | Drawn | Area | File | Function |
 |---|---|---|---|---|
-| ota_core | yes | 158.6 x 82.3 um, 13054 um2 | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias; pair and loads common-centroid with end dummies |
+| ota_core | yes | 158.6 x 82.3 um, 13054 um2 | netlist/ota_core.spice, layout/ota_core.py | PMOS-input two-stage Miller OTA, degenerated NMOS mirror, cascoded second stage, triode nulling device with its replica bias, and three choppers (CHin at the inputs, CH2 at the pair's drains, CH3 at the loads' drains) of straight and crossed NMOS switches; pair and loads common-centroid with end dummies, the twelve switches in one row as mirrored twins |
 | bias | yes | 25.3 x 16.1 um, 407 um2 | netlist/bias.spice, layout/bias.py | mirrors the 5 uA bench reference to the PMOS gate bias vbp through a cascoded NMOS mirror, the mirror pair interdigitated with a dummy at each end |
 | trim_dac | yes | 171.8 x 110.0 um, 18905 um2 | netlist/trim_dac.py, netlist/trim_dac.spice, layout/trim_dac.py | 63 binary-weighted PMOS units, each 1 by 32 um, steered between the two first-stage nodes. The unit current is a share of the OTA's tail current with a 1/T correction, and a search cell moves the threshold by half a step while `short` is high. The units sit in one array with end dummies and common-centroid bit groups, the divider in its own array (netlist written by netlist/trim_dac.py) |
 | comparator | yes | 66.0 x 37.9 um, 2500 um2 | netlist/comparator.spice, layout/comparator.py | PMOS-input StrongARM latch with an SR latch, drawn as mirrored twins with equal wiring and shields on both sides of the latch, kickback dummies kept |
 | input_switch | yes | 21.5 x 11.4 um, 244 um2 | netlist/input_switch.spice, layout/input_switch.py | CMOS transmission gates, mirrored twins, that tie the non-inverting input to the reference node during calibration |
 | feedback | yes | 118.3 x 44.1 um, 5216 um2 | netlist/feedback.py, netlist/feedback.spice, layout/feedback.py | rppd network, Rf = 2.475 MOhm and Rg = 20 kOhm, as 125 strips of one width side by side, Rg in the middle and a dummy strip at each end (netlist written by netlist/feedback.py) |
-| sonzero | no | | netlist/sonzero.spice | top level with kit buffers on every digital line. The estimated wire loads (`cw_` capacitors) that remain are all on nets between blocks; none lies inside a drawn block. They stay until the macro is assembled |
+| chop_driver | no | | netlist/chop_driver.spice | non-overlapping straight and crossed phases from `chop`, kit standard cells (inverters, two NAND gates, two delay cells), drawn with the assembled macro like the kit buffers |
+| sonzero | no | | netlist/sonzero.spice | top level with kit buffers on every digital line and the chop driver. The estimated wire loads (`cw_` capacitors) that remain are all on nets between blocks; none lies inside a drawn block. They stay until the macro is assembled |
 | cal_ctrl | by the stock flow | | rtl/cal_ctrl.sv | SAR controller, run in ngspice through d_cosim and Verilator (rtl/cal_cosim.sv) |
 | logic bench | | | rtl/tb/, benches/logic.sh | self-checking Icarus testbench of cal_ctrl around a behavioural model of the loop, and the reset test |
 | flow | | | flow/ | the kit's stock OpenROAD flow on cal_ctrl at its slow and fast corners with a 5 % derate (flow/run.sh) |
@@ -96,13 +112,14 @@ The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Ope
 
 | Command | What it does |
 |---|---|
-| `make` | builds the d_cosim library and the generated netlist, runs `signoff run` on every configuration in `signoff/` and prints the results table |
+| `make` | builds the d_cosim library and the generated netlist, runs `signoff run` on every configuration in `signoff/` (the whole circuit on three quarters of the cores, the drawn blocks one after another on the rest) and prints the results tables |
 | `make test` | what CI runs: the build, the Python tests, `make rules`, then `signoff run` on every configuration |
 | `make sim BENCH=loop CORNER=tt` | one bench at one corner while designing |
 | `make layout` | draws the six analog blocks into `build/gds/` (never committed) |
 | `make rules` | measures the kit's rules LU.b and wide-metal spacing on every drawn block with `layout/rules.py` |
 | `make layout-png` | draws the six blocks side by side into `doc/layout.png` |
 | `make crossings` | runs `loop`, `trim`, `closed_loop` and `calibration` at the crossings of `benches/crossings.toml`, outside CI |
+| `make flicker-transient` | one closed-loop transient in each mode with seeded flicker sources at the pair's gates, on two cores for about 30 min, outside CI; writes `build/flicker_transient/result.txt` and `doc/flicker_transient.png` (matplotlib) |
 | `make logic` | runs the logic testbench and the reset test in Icarus |
 | `make flow` | runs the stock OpenROAD flow on cal_ctrl into `build/flow` and prints its slack and routing violations |
 | `make datasheet-png` | redraws the datasheet's curves in `doc/` from the last `signoff run` of `signoff/sonzero.toml` |

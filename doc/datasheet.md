@@ -1,6 +1,6 @@
 # Sonzero datasheet
 
-Sonzero is a low-noise preamplifier with a gain of 40 dB for the skin-temperature bridge of a wearable patch, on IHP SG13G2 with 1.2 V devices only. A two-stage Miller OTA in a non-inverting gain of 100 amplifies the bridge's differential voltage and returns its feedback to the bridge's reference node. The nulling resistor of the Miller compensation is a triode MOS biased from a replica of the second stage, so it follows 1/gm of that stage at every corner and the compensation zero stays in place. At start-up a 6-bit successive-approximation loop shorts the inputs, reads the sign of the amplified offset with a StrongARM comparator and sets a current trim DAC in the first-stage load. The trim unit is a share of the OTA's tail current, so a held code keeps its trim as the temperature moves.
+Sonzero is a low-noise preamplifier with a gain of 40 dB for the skin-temperature bridge of a wearable patch, on IHP SG13G2 with 1.2 V devices only. A two-stage Miller OTA in a non-inverting gain of 100 amplifies the bridge's differential voltage and returns its feedback to the bridge's reference node. The nulling resistor of the Miller compensation is a triode MOS biased from a replica of the second stage, so it follows 1/gm of that stage at every corner and the compensation zero stays in place. At start-up a 6-bit successive-approximation loop shorts the inputs, reads the sign of the amplified offset with a StrongARM comparator and sets a current trim DAC at the input pair's drains. The trim unit is a share of the OTA's tail current, so a held code keeps its trim as the temperature moves. For signals of a few microvolts, such as EEG, the `chop_en` pin selects a chopped mode that moves the input pair's flicker and offset to 50 kHz.
 
 ```
             0.6 V
@@ -15,7 +15,8 @@ Sonzero is a low-noise preamplifier with a gain of 40 dB for the skin-temperatur
                     +---------Rf------|--|------+
  iref --> bias --- vbp ---------------+  +-- trim_a, trim_b <-- trim_dac <-- trim[5:0]
  out, ref --> comparator --> cmp --> cal_ctrl --+
- clk 100 kHz, rst_n, cal_en --> cal_ctrl --> short, cmp_clk, done, sat
+ clk 100 kHz, rst_n, cal_en, chop_en --> cal_ctrl --> short, cmp_clk, done, sat, chop
+ chop --> chop_driver --> straight, crossed --> choppers CHin, CH2, CH3 inside ota_core
 ```
 
 ## Pins
@@ -33,6 +34,7 @@ Sonzero is a low-noise preamplifier with a gain of 40 dB for the skin-temperatur
 | cal_en | input | a rising edge starts a calibration |
 | done | output | high once a calibration has ended and its code is held |
 | sat | output | high when the calibration ended on code 0 or 63, which means the offset lies outside the trim range |
+| chop_en | input | high selects the chopped mode at the next calibration; low returns to the straight mode within three clock edges |
 
 ## Operating conditions
 
@@ -49,43 +51,53 @@ The corners of the sign-off are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 70 C), s
 
 ## Results
 
-The figures come from `.ci/run` (`make test`) on a clean clone of commit 23e9cb7, run on 2026-12-25 in 14.2 min of wall time on 8 cores and 79.3 min of CPU time, where all seven configurations ended SIGNOFF PASS. Every analog block is drawn; each bench simulates the blocks it holds from their C extractions, with the kit's buffers from their SPICE netlists and the calibration logic in d_cosim where the source says so. Each figure is the worst over the five corners and, where a row has samples, over four mismatch seeds. The model's figures come from the model, fed by block simulations of the same extractions at the same corner.
+The figures come from `.ci/run` (`make test`) on a clean clone of commit f89f876, run on 2026-12-26 in 39.2 min of wall time on 8 cores and 190.6 min of CPU time, where all seven configurations ended SIGNOFF PASS. Every analog block is drawn; each bench simulates the blocks it holds from their C extractions, with the kit's standard cells (buffers and the chop driver) from their SPICE netlists and the calibration logic in d_cosim where the source says so. Each figure is the worst over the five corners and, where a row has samples, over four mismatch seeds. The model's figures come from the model, fed by block simulations of the same extractions at the same corner. Every row below the line "chopped mode" is a project row; the rows above it hold in the straight mode, with `chop_en` low.
 
 | Quantity | Limit | Worst (range) | Where | Source |
 |---|---|---|---|---|
 | closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.74 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted |
-| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.71 to 40.11 dB | fast_cold, seed 3 (low end) | six blocks extracted, with logic |
+| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.75 to 40.12 dB | fast_cold, seed 4 (low end) | six blocks extracted, with logic |
 | gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | six blocks extracted, with logic |
 | input-referred noise, 1 Hz to 1 kHz, with the bridge | at most 5 uVrms | 3.78 uVrms (3.08 to 3.78) | slow_hot | six blocks extracted (.noise) |
-| offset after calibration | at most 0.5 mV | 0.092 mV | slow_hot, seed 3 | six blocks extracted, with logic |
-| offset after calibration (stretch) | at most 0.2 mV | 0.092 mV | slow_hot, seed 3 | six blocks extracted, with logic |
-| offset of a held code at 0 C and at 70 C | at most 0.5 mV | 0.331 mV (0.081 to 0.331) | fast_cold, seed 4 | six blocks extracted |
-| offset at the reset code (reported) | none | 0.110 to 0.603 mV | | six blocks extracted, with logic |
+| offset after calibration | at most 0.5 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
+| offset after calibration (stretch) | at most 0.2 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
+| offset of a held code at 0 C and at 70 C | at most 0.5 mV | 0.223 mV (0.109 to 0.223) | slow_mos_fast_passives, seed 4 | six blocks extracted |
+| offset at the reset code (reported) | none | 0.001 to 0.312 mV | | six blocks extracted, with logic |
 | calibration time from `cal_en` | at most 300 us | 259.5 us | every run | six blocks extracted, with logic |
 | trim reach, each side | at least 4 mV | 4.61 mV (4.61 to 5.64) | fast_cold | core, bias and DAC extracted |
-| held-code drift of the trim over 15 K, 4 mV trim | at most 0.16 mV | 0.074 mV | fast_cold | core, bias and DAC extracted |
+| held-code drift of the trim over 15 K, 4 mV trim | at most 0.16 mV | 0.083 mV | slow_mos_fast_passives | core, bias and DAC extracted |
 | carry step over the mean step | at most 1.2 | 1.104 (0.968 to 1.104) | tt, seed 2 | core, bias and DAC extracted |
-| phase margin, unity feedback into 2 pF | at least 55 deg | 79.1 deg (79.1 to 90.5) | fast_cold | core, bias and DAC extracted |
-| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.92 MHz (5.92 to 7.97) | slow_hot | core, bias and DAC extracted |
-| PSRR at 1 kHz (stretch) | at least 60 dB | 79.7 dB (79.7 to 86.3) | slow_hot | six blocks extracted |
+| phase margin, unity feedback into 2 pF | at least 55 deg | 76.6 deg (76.6 to 83.9) | fast_cold | core, bias and DAC extracted |
+| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.48 MHz (5.48 to 7.66) | slow_hot | core, bias and DAC extracted |
+| PSRR at 1 kHz (stretch) | at least 60 dB | 79.7 dB (79.7 to 84.4) | slow_hot | six blocks extracted |
 | supply current | at most 180 uA | 69.8 uA | tt | six blocks extracted, with logic (transient) |
 | comparator threshold at its own inputs, nominal devices | at most 2.5 mV | 0.28 mV (0.11 to 0.28) | fast_cold | comparator extracted, alone at its loads |
 | tail and second-stage currents | within 5 % of 8 and 40 uA | 8.15 and 40.9 uA | tt | bias extracted |
-| model noise against the transistors | within 1 dB | -0.0004 dB | fast_cold | model against the extractions (.noise) |
+| model noise against the transistors | within 1 dB | -0.0005 dB | fast_cold | model against the extractions (.noise) |
 | calibration yield at 0.5 mV | reported | 100 % of 100000 draws | every corner | model |
 | calibration yield at 0.1 mV | reported | 98.0 % (98.0 to 99.9) | fast_cold | model |
-| residual that 99.9 % of the draws stay within | reported | 0.128 mV (0.100 to 0.128) | fast_cold | model |
+| residual that 99.9 % of the draws stay within | reported | 0.129 mV (0.100 to 0.129) | fast_cold | model |
 | logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus |
-| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7999.1 ns and 0.128 ns | | stock OpenROAD flow |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7998.7 ns and 0.118 ns | | stock OpenROAD flow |
 | violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
+| **chopped mode** | | | | |
+| offset in chopped mode, over one chop period | at most 0.2 mV | 0.080 mV (0.003 to 0.080) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
+| gain to a bridge step in chopped mode | 39.5 to 40.5 dB | 39.72 to 40.12 dB | slow_mos_fast_passives, seed 4 (low end) | six blocks extracted, with logic |
+| calibration time with both searches | at most 600 us | 489.6 us (489.5 to 489.6) | slow_cold, seed 3 | six blocks extracted, with logic |
+| ripple at `out`, peak to peak (reported) | none | 6.2 to 54.6 mV | slow_mos_fast_passives (high end) | six blocks extracted, with logic |
+| noise, 1 Hz to 1 kHz, estimate | at most 1.5 uVrms | 1.21 uVrms (0.94 to 1.21) | slow_hot | six blocks extracted (.noise, estimate) |
+| noise, 0.5 to 100 Hz, estimate (reported) | none | 0.39 to 0.54 uVrms | slow_hot (high end) | six blocks extracted (.noise, estimate) |
+| phase margin, choppers held crossed | at least 55 deg | 76.6 deg (76.6 to 84.0) | fast_cold | core, bias and DAC extracted |
+| closed-loop gain, choppers held crossed | 39.5 to 40.5 dB | 39.75 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted (transient) |
+| offset that one code leaves when chopped, nominal devices (reported) | none | -0.024 to +0.421 mV | slow_mos_fast_passives (high end) | core, bias and DAC extracted |
 
-The model splits the noise into its sources. At tt the OTA's input density is 1.52e-12 V2/Hz at 1 Hz with a white floor of 20.0 nV/rtHz, which gives 3.24 uVrms of flicker and 0.63 uVrms of white noise in the band, and the bridge adds 0.41 uVrms and Rg 0.57 uVrms. Note that .noise is linear and the model sums densities taken from the same devices, so the close agreement checks how the noise is split rather than the device models. The offset spreads from eight seeds each are 0.24 to 0.29 mV (one sigma) for the OTA, 1.2 to 2.8 mV for the comparator at its own inputs, and 1.14 to 1.27 % for a trim unit. With a reach of about 16 sigma of the OTA's offset, no draw ended on code 0 or 63; the yield at 0.1 mV, 98.0 to 99.9 % over the corners, is where the corners differ.
+The model splits the noise into its sources. At tt the OTA's input density is 1.52e-12 V2/Hz at 1 Hz with a white floor of 20.4 nV/rtHz, which gives 3.24 uVrms of flicker and 0.65 uVrms of white noise in the band, and the bridge adds 0.41 uVrms and Rg 0.57 uVrms. Note that .noise is linear and the model sums densities taken from the same devices, so the close agreement checks how the noise is split rather than the device models. The offset spreads from eight seeds each are 0.22 to 0.26 mV (one sigma) for the OTA, 1.2 to 2.8 mV for the comparator at its own inputs, and 1.14 to 1.27 % for a trim unit. With a reach of about 18 sigma of the OTA's offset, no draw ended on code 0 or 63; the yield at 0.1 mV, 98.0 to 99.9 % over the corners, is where the corners differ.
 
 ## Calibration
 
 After `rst_n` rises the trim code is 32, `short` is low and `done` is low. A rising `cal_en`, at least one clock period wide, passes a two-flop synchroniser and starts a calibration. The controller raises `short`, which ties the non-inverting input to the bridge's reference node, and waits four periods for the loop to settle. It then resolves the code from bit 5 to bit 0. For each bit it sets the trial value, waits two settling periods, pulses the comparator's clock, and keeps the bit unless the comparator finds `out` above `ref`. After the last bit `short` falls, `done` rises and the code is held until the next reset or calibration.
 
-With the inputs shorted the offset reaches the comparator amplified about 125 times, so the comparator's own offset counts 125 times less. A search cell in the trim DAC lowers `out` by half a step while `short` is high, so the search resolves against a threshold moved by half a step and the held residual is centred on zero. The comparator's own offset and the step at the carry widen it beyond half a step: over the model's drawn cases the largest residual for a code inside the range is 0.121 to 0.163 mV over the corners (0.163 mV at fast_cold), and 99.9 % of the cases stay within 0.128 mV.
+With the inputs shorted the offset reaches the comparator amplified about 125 times, so the comparator's own offset counts 125 times less. A search cell in the trim DAC lowers `out` by half a step while `short` is high, so the search resolves against a threshold moved by half a step and the held residual is centred on zero. The comparator's own offset and the step at the carry widen it beyond half a step: over the model's drawn cases the largest residual for a code inside the range is 0.122 to 0.164 mV over the corners (0.164 mV at slow_hot), and 99.9 % of the cases stay within 0.129 mV.
 
 | Event | Time after the rising edge of `cal_en` |
 |---|---|
@@ -98,21 +110,62 @@ A `cal_en` whose synchronised edge arrives before `done` rises is ignored, and o
 
 ## Recalibration after a temperature change
 
-A held code trims less or more as the temperature moves away from the temperature of its calibration, and the amplifier's own mismatch offset moves too. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl`, then holds it with the search cell off while the whole circuit, with the same mismatch draw, goes to 0 C and to 70 C. Its worst offset is 0.331 mV (fast_cold, seed 4, calibrated at 0 C and held at 70 C; 0.081 to 0.331 mV over the five corners and four seeds), so the offset stays within 0.5 mV over the whole range of 0 to 70 C without a new calibration. The worst rate of change is about 4.7 uV/K (fast_cold, from 0 C to 70 C); the trim's own part of it is at most 0.074 mV over 15 K (`trim`, drift_15k_mv). To hold 0.2 mV, the host must pulse `cal_en` again once the temperature has moved 20 K from that of the last calibration: the residual after the search is at most 0.092 mV in the calibration bench, and 20 K at that rate adds about 0.094 mV.
+A held code trims less or more as the temperature moves away from the temperature of its calibration, and the amplifier's own mismatch offset moves too. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl`, then holds it with the search cell off while the whole circuit, with the same mismatch draw, goes to 0 C and to 70 C. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C; 0.109 to 0.223 mV over the five corners and four seeds), so the offset stays within 0.5 mV over the whole range of 0 to 70 C without a new calibration. The worst rate of change is about 2.8 uV/K (the same run); the trim's own part of it is at most 0.083 mV over 15 K (`trim`, drift_15k_mv). To hold 0.2 mV, the host must pulse `cal_en` again once the temperature has moved 30 K from that of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 30 K at that rate adds about 0.084 mV. The same rule holds in the chopped mode, where a new `cal_en` runs both searches.
+
+## Chopped mode
+
+In the straight mode the noise floor is the input pair's flicker: 3.2 of the 3.4 uVrms from 1 Hz to 1 kHz at tt, with a corner near 4.5 kHz. With `chop_en` high the amplifier chops its first stage at 50 kHz, ten times that corner, and the pair's and the loads' flicker and offset move there. Three choppers inside `ota_core`, each a pair of straight and crossed NMOS switches (2 um by 0.13 um), do this:
+
+| Chopper | Between | In the crossed phase |
+|---|---|---|
+| CHin | `inp`, `inn` and the pair's gates | the pair's inputs swap |
+| CH2 | the pair's drains and the mirror nodes a (diode side) and x (second stage) | the pair's outputs swap back |
+| CH3 | the loads' drains and a, x; the load gates stay on a | the other load becomes the diode |
+
+The trim DAC feeds the pair's drains, inside CH2, so its current is chopped with the offset it cancels. Node x, the Miller capacitor and the second stage never move. `chop_driver`, a subcircuit of the kit's standard cells (an inverter, two NAND gates each waiting for the other phase through a delay cell, and two inverters driving six switch gates each), turns `chop` into non-overlapping phases with about 0.5 ns between them.
+
+Chopping removes every offset that changes sign with the phase, but not the current that V(x) - V(a) drives through the output conductances of the pair and the loads: x and a keep their voltages while the devices swap. One code therefore leaves up to 0.42 mV (the `loop` bench's sys_offset, slow_mos_fast_passives, nominal devices), so the crossed phase gets its own code.
+
+### Calibration with both searches
+
+With `chop_en` high when `cal_en` is taken, the straight search runs as in the straight mode, with `chop` low. At its end `chop` rises and `short` stays high; after four settling periods a second 6-bit search runs with the comparator's decision inverted, since in the crossed phase more trim current lowers `out`. Then `short` falls, `done` rises and `chop` toggles at every rising clock edge, 50 kHz from the 100 kHz clock, with the DAC taking the straight code while `chop` is low and the crossed code while it is high. Both registers change on the same edge, so the DAC and the switches move together.
+
+| Event | Clock edges after the first edge that follows the `cal_en` rise | Time |
+|---|---|---|
+| `short` rises | 2 | |
+| straight search ends, `chop` rises | 25 | |
+| first crossed strobe | 31 | |
+| `done` rises, `short` falls, chopping starts with `chop` low | 48 | 489.5 to 489.6 us after `cal_en` in every `chopped` run (at most 600 us) |
+
+`chop` is low through reset, through the straight search and whenever the synchronised `chop_en` is low. `chop_en` passes two flops, so a change acts at the third rising edge. A fall during the straight search leaves a straight-only calibration, a fall during the crossed search drops that search with `done` raised at once and the straight code held, and a fall while chopping stops it with `chop` low and the straight code on the DAC. Chopping resumes on a rising `chop_en` only if the last calibration finished its crossed search, and a `cal_en` while chopping runs both searches again. The logic bench checks each of these cases.
+
+### Offset and ripple
+
+The `chopped` bench runs the whole circuit with the logic from reset through both searches, then averages `out - ref` over one whole chop period with the bridge balanced and again after a 1 mV bridge step, and divides the first by the gain of the same run. Over the five corners and four seeds the chopped offset is at most 0.080 mV and the gain 39.72 to 40.12 dB.
+
+The waveform at slow_mos_fast_passives (figure below, seed 1, codes 29 and 34) shows each phase settling within about 5 us of a chop edge, so the DAC's currents settle well within the 10 us half period. The two phases settle 6 mV apart at `out` (-2.4 and +3.5 mV, about a third of a step times the gain), and the average holds at 0.080 mV. The ripple of 52 mV is not that difference: it is a spike of about +47 mV at every edge, in both directions, which decays with the closed loop's time constant. At each edge the pair's and the loads' drains move from one mirror node to the other and carry their capacitance across V(x) - V(a), which is +58 mV at this corner and within -4 to +13 mV at the four corners of the specification. The spikes add up to about 0.08 mV of input-referred offset at slow_mos_fast_passives and reach 6.2 to 24.9 mV peak to peak at the other corners (48.7 to 54.6 mV at slow_mos_fast_passives).
+
+### Noise
+
+A chopped circuit's noise cannot come from .noise directly, and ngspice's devices are silent in a transient, so the chopped noise is an estimate: `chop_noise` runs .noise on the closed loop with the choppers straight, and every chopped device (the pair, the loads, their degeneration resistors and the trim DAC) is given its density at 50 kHz across the band, while every other device keeps its own. The estimate is 0.94 to 1.21 uVrms from 1 Hz to 1 kHz over the corners (1.21 at slow_hot) and 0.39 to 0.54 uVrms from 0.5 to 100 Hz, against 3.08 to 3.78 uVrms straight. The white floor of the OTA, the bridge, Rg and the CHin switches (3.3 nV/rtHz each at tt) remain.
+
+A transient shows the flicker leaving the band (`make flicker-transient`, outside CI, on the schematic at tt, with the netlists and scripts of commit f89f876). Two seeded 1/f sources, each 0.858 uV/rtHz at 1 Hz from a .noise run of one pair device, sit in series with the pair's gates, and the closed loop runs 0.25 s straight and 0.105 s chopped with ideal 50 kHz phases. The input-referred output from 10 Hz to 1 kHz holds 2.615 uVrms straight, against 2.605 uVrms from .noise for the two devices, and 0.154 uVrms chopped, 17 times less. The chopped densities are 5.0, 3.2 and 4.5 nV/rtHz at 10 Hz, 100 Hz and 1 kHz, the flicker at 50 kHz folded down; the chopped run has one 0.1 s segment, so its densities at 10 Hz and 100 Hz are uncertain to about a factor of 2.
+
+![Input-pair flicker in a transient, straight and chopped, make flicker-transient at f89f876, schematic](flicker_transient.png)
 
 ## Input range
 
-The incremental gain from the bridge's imbalance to `out` stays within 1 % of its value at zero over the range below (`input_range`, a DC sweep of the closed loop at mid code in 20 uV steps, six blocks extracted, CI run of 23e9cb7).
+The incremental gain from the bridge's imbalance to `out` stays within 1 % of its value at zero over the range below (`input_range`, a DC sweep of the closed loop at mid code in 20 uV steps with the choppers straight, six blocks extracted, CI run of f89f876).
 
 | Corner | Below zero | Above zero |
 |---|---|---|
-| tt | 1.35 mV | 7.09 mV |
-| slow_hot | 1.21 mV | 5.43 mV |
-| slow_cold | 1.36 mV | 5.93 mV |
-| fast_cold | 1.49 mV | 8.69 mV |
-| slow_mos_fast_passives | 1.66 mV | 5.36 mV |
+| tt | 1.21 mV | 7.27 mV |
+| slow_hot | 1.02 mV | 5.66 mV |
+| slow_cold | 1.22 mV | 6.09 mV |
+| fast_cold | 1.37 mV | 8.84 mV |
+| slow_mos_fast_passives | 1.47 mV | 5.59 mV |
 
-The range is asymmetric because `out` sits at the bridge's reference node, near 0.3 V. Below zero the gain falls once `out` is about 0.1 V below `ref` (0.17 to 0.22 V), most likely at the headroom of the cascoded NMOS second stage, which was not traced device by device. Above zero it falls once `out` nears 0.89 to 1.16 V. A bridge whose imbalance can go more than about 1 mV negative should be biased so that its working range lies above zero.
+The range is asymmetric because `out` sits at the bridge's reference node, near 0.3 V. Below zero the gain falls once `out` is about 0.1 V below `ref` (0.17 to 0.21 V), most likely at the headroom of the cascoded NMOS second stage, which was not traced device by device. Above zero it falls once `out` nears 0.89 to 1.17 V. A bridge whose imbalance can go more than about 1 mV negative should be biased so that its working range lies above zero.
 
 ## Layout
 
@@ -120,7 +173,7 @@ Every analog block is drawn by a short KLayout script in `layout/` with the kit'
 
 | Block | Size | Area | Matching |
 |---|---|---|---|
-| ota_core | 158.6 x 82.3 um | 13054 um2 | input pair in a common centroid with dummies; loads interdigitated with their degeneration resistors side by side; the second stage's eight fingers with the replica beside them; Miller MIM above |
+| ota_core | 158.6 x 82.3 um | 13054 um2 | input pair in a common centroid with dummies; loads interdigitated with their degeneration resistors side by side; the twelve chopper switches in one row under the pair, each chopper's straight and crossed switches mirrored about the row's axis with equal wiring; the second stage's eight fingers with the replica beside them; Miller MIM above |
 | trim_dac | 171.8 x 110.0 um | 18905 um2 | all 1 by 32 um units in one array in one orientation with a dummy at each end of every row, bit groups about the array's centre, unit diodes in the middle; divider diodes and outputs in their own array with the outputs at its centre |
 | comparator | 66.0 x 37.9 um | 2500 um2 | input pair with kickback dummies, latch pairs and reset switches as mirrored twins with equal wiring and equal shields on both latch outputs; the 2 pF MIM beside the block, more than 8 um from the latch |
 | input_switch | 21.5 x 11.4 um | 244 um2 | the two transmission gates as mirrored twins |
@@ -133,12 +186,14 @@ Every analog block is drawn by a short KLayout script in `layout/` with the kit'
 
 ## Curves
 
-The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-png`) from the data that the benches wrote in the clean-clone CI run of 23e9cb7. Each names its source in its caption, and the caption names the commit and the configuration.
+The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-png`) from the data that the benches wrote in the clean-clone CI run of f89f876. Each names its source in its caption, and the caption names the commit and the configuration.
 
 ![Loop gain and phase of the OTA at the four corners](loop_gain.png)
 
-![Input-referred noise density with the bridge, tt](input_noise.png)
+![Input-referred noise density with the bridge, tt, straight from .noise and chopped as an estimate](input_noise.png)
 
 ![Trim transfer over the 64 codes, tt](trim_transfer.png)
 
 ![Start-up calibration and a 1 mV bridge step, tt, seed 1](calibration.png)
+
+![Chopping after both searches and a 1 mV bridge step, slow_mos_fast_passives, seed 1](chopped.png)

@@ -126,7 +126,7 @@ The first `chopped` runs left both phases within a fraction of a step of zero, y
 
 ## Crossed operating point lost in the chop driver's cells
 
-With `chop` held high, ngspice found no operating point of the closed loop at slow_cold: gmin stepping, source stepping and the transient operating point all failed, on the schematic with the first core and on the extraction with the second. With ideal phase sources in place of `chop_driver` the same operating point converged, so the kit cells' loop of NAND gates and delay cells is what the solver cannot start from. `closed_loop` now takes gain_crossed from a 1 mV bridge step in a transient that starts from the straight operating point and raises `chop` at 20 us, so the driver switches as it does in the product.
+With `chop` held high, ngspice found no operating point of the closed loop at slow_cold: gmin stepping, source stepping and the transient operating point all failed, on the schematic with the first core and on the extraction with the second. With ideal phase sources in place of `chop_driver` the same operating point converged, so the kit cells' loop of NAND gates and delay cells is what the solver cannot start from. gain_crossed now comes from the `crossed` bench, a 1 mV bridge step in a transient that starts from the straight operating point and raises `chop` at 10 us, so the driver switches as it does in the product.
 
 ## KLU twice as slow in the crossed phase
 
@@ -147,3 +147,7 @@ The model's deck that drives the core's drains with ideal trim currents stopped 
 ## Flicker transient with PWL sources and the kit-cell driver
 
 The first seeded flicker runs used PWL voltage sources, which ngspice searches from the start at every step, and a 0.3 s trial took 171 s; B sources with a `pwl()` table in 10 ms pieces have neither cost. With the flicker sources in, the kit-cell chop driver stopped with "timestep too small" at 545 us and spent about 110 points an edge, so the flicker transient drives the phases from ideal pulse sources. Merging breakpoints with `minbreak` halved the time but added 50 to 77 uV of numerical noise, as large as the folded flicker, and was dropped for reltol=2e-3, which moved the output by 6 uV rms against 1e-5 on a 2 ms run.
+
+## CI above its time budget with the chopped mode
+
+The first clean-clone CI run with the chopped mode (833dd84) took 41.1 min of wall time and 212.6 CPU-minutes on 8 cores. Besides the 20 `chopped` runs, `closed_loop` had grown from about 27 to 186 s a run, because it carried the chopped noise estimate's eleven extra noise analyses (each with its own operating point) and the crossed gain's transient, and the CH2 fault reran all of it at five corners, as did the `feedback` and `input_switch` configurations. The estimate and the crossed gain now have benches of their own (`chop_noise`, `crossed`), the density points went from seven to four, and the configurations run in two lanes. The run at f89f876 took 39.2 min and 190.6 CPU-minutes, still above the budget of 120 CPU-minutes and 20 min on 8 cores; about 95 min on 2 cores. The 20 `chopped` runs of about 200 CPU-seconds each are most of the remainder.
