@@ -122,7 +122,7 @@ In the straight mode the noise floor is the input pair's flicker: 3.2 of the 3.4
 | CH2 | the pair's drains and the mirror nodes a (diode side) and x (second stage) | the pair's outputs swap back |
 | CH3 | the loads' drains and a, x; the load gates stay on a | the other load becomes the diode |
 
-The trim DAC feeds the pair's drains, inside CH2, so its current is chopped with the offset it cancels. Node x, the Miller capacitor and the second stage never move. `chop_driver`, a subcircuit of the kit's standard cells (an inverter, two NAND gates each waiting for the other phase through a delay cell, and two inverters driving six switch gates each), turns `chop` into non-overlapping phases with about 0.5 ns between them.
+The trim DAC feeds the pair's drains, inside CH2, so its current is chopped with the offset it cancels. Node x, the Miller capacitor and the second stage never move. `chop_driver`, a subcircuit of the kit's standard cells (an inverter, two NAND gates each waiting for the other phase through a delay cell, and two inverters driving six switch gates each), turns `chop` into non-overlapping phases: at tt, with 15 fF on each phase, one phase crosses half the supply 0.42 ns after the other (a transient of the driver alone with the kit's schematic netlists, outside CI).
 
 Chopping removes every offset that changes sign with the phase, but not the current that V(x) - V(a) drives through the output conductances of the pair and the loads: x and a keep their voltages while the devices swap. One code therefore leaves up to 0.42 mV (the `loop` bench's sys_offset, slow_mos_fast_passives, nominal devices), so the crossed phase gets its own code.
 
