@@ -142,12 +142,12 @@ def chopped(band, band_hz, window, window_hz):
 def densities(point_hz, point, window, window_hz):
     """Straight and chopped-estimate input-referred densities in nV/rtHz at one point.
 
-    point holds the line powers over a window from 0.9 to 1.1 times point_hz."""
+    point holds the line powers over a window from 0.9 to 1.1 times point_hz; the estimate is the
+    chopped rms over that window spread over its width."""
     width = 0.2 * point_hz
-    span = window_hz[1] - window_hz[0]
-    straight = sum(point.values()) / width
-    estimate = sum(window[name] / span if name in CHOPPED else point[name] / width for name in LINES)
-    return 1e9 * math.sqrt(straight), 1e9 * math.sqrt(estimate)
+    straight = 1e9 * math.sqrt(sum(point.values()) / width)
+    estimate = 1e3 * chopped(point, (0.9 * point_hz, 1.1 * point_hz), window, window_hz) / math.sqrt(width)
+    return straight, estimate
 
 
 def main():
