@@ -79,7 +79,7 @@ The planted faults of `signoff/sonzero.toml` and of the drawn blocks were caught
 
 The offset after calibration is the residual of the search. The search cell moves the threshold by half a step, but the comparator's own offset, referred to the input, and the carry step widen it: over the model's drawn cases the largest residual for a code inside the range is 0.164 mV at slow_hot (0.122 to 0.164 over the corners) (`model`, cal_residual_max_in_range_mv), and 99.9 % of the cases stay within 0.129 mV. The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
 
-Every row of the specification is measured and met, in the straight mode with the new core. `signoff/pending` holds one row, the kit's LU.b check, which cannot see the planted tie-strip fault and for which `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn or with the choppers.
+Every row of the specification is measured and met, in the straight mode with the new core. `signoff/pending` holds one row, the kit's LU.b check, which flags an N+ shape only when all of it lies beyond 20 um of a tie: with the tie strip left out it now flags the chopper switches but still passes the load row's N+ at 22.6 um, and `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn or with the choppers.
 
 CI's time is above the project's budget. The 20 `chopped` runs (about 200 CPU-seconds each) and the new benches took CI from 79.3 to 190.6 CPU-minutes, and from 14.2 to 39.2 min of wall time on 8 cores, where the rule is under 20 min. On a 2-core machine the same work would need about 95 min, against the limit of 120 min. Three ways to shorten it were tried and kept (a smooth clock source and shorter windows in `chopped`, the crossed gain and the noise estimate in benches of their own so that `closed_loop` and the CH2 fault's reruns stay short, the two lanes of configurations), and one was dropped (KLU, twice as slow in the crossed phase); `doc/failures.md` has each. It stays open: the next step is a cheaper whole-circuit transient, for example the chopped rows from one run with the calibration bench.
 
