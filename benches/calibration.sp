@@ -46,6 +46,10 @@ save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.short)
 * KLU, ngspice's other sparse solver, gave the same figures to 5e-5 in 40 % of the time (tt, seed 1)
 option reltol=1e-3 klu
+* ngspice tightens the time step's truncation tolerance sevenfold (trtol 7 to 1) in a circuit with
+* XSPICE devices. Held at 7, the run took 54 % less time with the offsets (to 2e-6 mV), the gain
+* (to 1e-5 dB) and the calibration time (to 0.02 us) unchanged (tt, nominal devices).
+set xtrtol=7
 run
 let supply = v(vdd)[0]
 let half = supply/2

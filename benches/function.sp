@@ -43,8 +43,9 @@ csat sat 0 10f
 
 .control
 save v(vdd) v(out) v(ref) v(done) vsup#branch
-* KLU as in the calibration bench
+* KLU and the truncation tolerance as in the calibration bench
 option reltol=1e-3 klu
+set xtrtol=7
 run
 let supply = v(vdd)[length(v(vdd)) - 1]
 meas tran done_at when v(done)=supply/2 rise=1

@@ -9,19 +9,28 @@ vsup vdd 0 {vdd}
 iref vdd iref 5u
 xbias iref vbp vdd 0 bias
 
-* The code is one source whose value each bit decodes, so that a DC sweep over it walks the codes,
-* each from the last one's solution: started afresh at every code, the op of the extracted DAC at
-* slow_cold once stopped at code 63 with the unit bias 30 mV off and out 14 steps low. The bits
-* reach the DAC as ideal levels: the kit buffers that drive them in the product put out the rails
-* at DC, where the DAC's switch gates draw no current, and without them a code takes half the
-* time to solve. short still comes through its buffer, as it does not change within a sweep.
+* The six bits count up once every 5 us, so one transient walks the 64 codes, each settling from
+* the last through the circuit's own capacitances. A DC sweep over the codes needed gmin stepping
+* at nearly every code (about 1000 Newton iterations a code), and on KLU once ended on a false
+* point at code 47 (0.43 mV low) after a transient operating point. The operating points further
+* down take their code from vcode, which each bit decodes in series with its pulse source; vcode
+* is zero while the staircase runs, and a pulse source gives its dc value of zero in an operating
+* point. The bits reach the DAC as ideal levels: the kit buffers that drive them in the product put
+* out the rails at DC, where the DAC's switch gates draw no current. short still comes through its
+* buffer.
 vcode code 0 0
-bb0 b0 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor(v(code)/2 + 0.25))
-bb1 b1 0 v = {vdd}*(floor(v(code)/2 + 0.25) - 2*floor(v(code)/4 + 0.125))
-bb2 b2 0 v = {vdd}*(floor(v(code)/4 + 0.125) - 2*floor(v(code)/8 + 0.0625))
-bb3 b3 0 v = {vdd}*(floor(v(code)/8 + 0.0625) - 2*floor(v(code)/16 + 0.03125))
-bb4 b4 0 v = {vdd}*(floor(v(code)/16 + 0.03125) - 2*floor(v(code)/32 + 0.015625))
-bb5 b5 0 v = {vdd}*floor(v(code)/32 + 0.015625)
+bd0 d0 0 v = {vdd}*(floor(v(code) + 0.5) - 2*floor(v(code)/2 + 0.25))
+bd1 d1 0 v = {vdd}*(floor(v(code)/2 + 0.25) - 2*floor(v(code)/4 + 0.125))
+bd2 d2 0 v = {vdd}*(floor(v(code)/4 + 0.125) - 2*floor(v(code)/8 + 0.0625))
+bd3 d3 0 v = {vdd}*(floor(v(code)/8 + 0.0625) - 2*floor(v(code)/16 + 0.03125))
+bd4 d4 0 v = {vdd}*(floor(v(code)/16 + 0.03125) - 2*floor(v(code)/32 + 0.015625))
+bd5 d5 0 v = {vdd}*floor(v(code)/32 + 0.015625)
+vb0 b0 d0 dc 0 pulse(0 {vdd} 5u 50n 50n 4.95u 10u)
+vb1 b1 d1 dc 0 pulse(0 {vdd} 10u 50n 50n 9.95u 20u)
+vb2 b2 d2 dc 0 pulse(0 {vdd} 20u 50n 50n 19.95u 40u)
+vb3 b3 d3 dc 0 pulse(0 {vdd} 40u 50n 50n 39.95u 80u)
+vb4 b4 d4 dc 0 pulse(0 {vdd} 80u 50n 50n 79.95u 160u)
+vb5 b5 d5 dc 0 pulse(0 {vdd} 160u 50n 50n 159.95u 320u)
 vshort dshort 0 0
 xbufshort short dshort vdd 0 sg13g2_buf_1
 xdac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd 0 trim_dac
@@ -36,21 +45,32 @@ xota inp out out vbp trim_a trim_b vdd 0 vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control
-* KLU, ngspice's other sparse solver, gave the figures of the default one to 1e-5 at 89 % of the time
-option klu
-* loop vectors live in the const plot, where every later op plot can reach them
-op
-let rail = v(vdd)
-setplot const
-let supply = op1.rail
-* all 64 codes in one sweep
-dc vcode 0 63 1
+* The default solver throughout: on KLU the staircase of one mismatch sample stopped with a time
+* step too small at a count, at no saving in time.
+
+* all 64 codes, each read 50 ns before the next count
+tran 200n 320u
+let supply = v(vdd)[0]
 let trim_out = v(out)
-set sweep = $curplot
+let count = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5))/supply
+set staircase = $curplot
+setplot new
+set readings = $curplot
+compose read_at start=4.95u stop=319.95u step=5u
+setscale read_at
+let outs = interpolate({$staircase}.trim_out)
+let codes_read = interpolate({$staircase}.count)
+
+* loop vectors live in the const plot, where every later plot can reach them
 setplot const
-let outs = {$sweep}.trim_out
+let supply = {$staircase}.supply
+let outs = {$readings}.outs
 if length(outs) ne 64
-  echo "Error: the code sweep did not give 64 codes"
+  echo "Error: the staircase did not give 64 codes"
+end
+let code_error = vecmax(abs({$readings}.codes_read - vector(64)))
+if code_error > 0.01
+  echo "Error: a reading fell off its code"
 end
 
 * out must stay inside the second stage's range at every code
@@ -124,25 +144,46 @@ if residual_low_mv > -0.3*mean_step_mv | residual_low_mv < -0.7*mean_step_mv
 end
 
 * drift of a held code from a 20 C room to 35 C on skin, trim of a 4 mV offset
+* Codes 31, 32 and 63 follow each other for 5 us each in one short transient at each temperature,
+* so code 63 settles from code 32 as in the staircase rather than from a new operating point. The
+* dc values match each source's level at the start, whichever of the two the operating point takes.
+alter vcode dc = 0
+let bit = 0
+while bit < 5
+  alter vb$&bit dc = $&supply
+  let bit = bit + 1
+end
+alter vb5 dc = 0
+alter @vb0[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
+alter @vb1[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
+alter @vb2[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
+alter @vb3[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
+alter @vb4[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
+alter @vb5[pwl] = [ 0 0 5u 0 5.05u $&supply ]
 setplot const
 let held = vector(6)
 let index = 0
 foreach celsius 20 35
   set temp = $celsius
-  * codes 31 and 32 either side of the carry, then 63 reached from 62, each pair in one sweep
-  dc vcode 31 32 1
+  tran 100n 15u
   let drift_out = v(out)
-  set sweep = $curplot
+  let drift_count = (v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5))/v(vdd)
+  set sequence = $curplot
+  setplot new
+  set readings = $curplot
+  compose read_at values 4.95u 9.95u 14.95u
+  setscale read_at
+  let outs_read = interpolate({$sequence}.drift_out)
+  let codes_read = interpolate({$sequence}.drift_count)
   setplot const
-  let swept = {$sweep}.drift_out
-  let held[index] = swept[1]
-  let held[index + 1] = swept[0]
-  dc vcode 62 63 1
-  let drift_out = v(out)
-  set sweep = $curplot
-  setplot const
-  let swept = {$sweep}.drift_out
-  let held[index + 2] = swept[1]
+  let codes_held = {$readings}.codes_read
+  if abs(codes_held[0] - 31) > 0.01 | abs(codes_held[1] - 32) > 0.01 | abs(codes_held[2] - 63) > 0.01
+    echo "Error: the drift sequence did not hold codes 31, 32 and 63"
+  end
+  let outs_held = {$readings}.outs_read
+  let held[index] = outs_held[1]
+  let held[index + 1] = outs_held[0]
+  let held[index + 2] = outs_held[2]
   let index = index + 3
 end
 let trim_room = held[2] - (held[0] + held[1])/2
