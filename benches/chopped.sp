@@ -21,8 +21,9 @@ rref_top top ref 10k
 rref_bottom ref 0 10k
 vin sig mid pwl(0 0 550u 0 551u 1m)
 
-* 100 kHz clock with rising edges at 5 us + n 10 us
-vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+* 100 kHz clock with rising edges at 5 us + n 10 us and 5 ns edges, from a smooth source: a pulse
+* source's corners are breakpoints, and the steps after them took a quarter of the CPU time
+bclk clk_src 0 v = {vdd}/2*(1 + tanh(640*sin(2*pi*100k*(time - 5u))))
 
 * reset over one clock edge, cal_en 0.5 us after the edge at 15 us, chop_en high from the start
 vrst rst_src 0 pwl(0 0 12u 0 12.005u {vdd})
@@ -43,15 +44,12 @@ csat sat 0 10f
 .control
 save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk) v(xdut.chop)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
-* ngspice tightens the time step's truncation tolerance sevenfold (trtol 7 to 1) in a circuit with
-* XSPICE devices. Held at 7, the run took 34 % less time with the codes, the calibration time, the
-* offset (to 4e-5 mV), the gain (to 2e-4 dB) and the ripple (to 0.01 mV) unchanged (tt, nominal
-* devices). The clock is a pulse again: from a smooth clock with no breakpoints, done came 0.3 us
-* after its clock edge.
+* KLU as in the calibration bench. On the schematic it once needed 16 iterations a time point in the
+* crossed phase against 4 for the default solver; with every block extracted it keeps 4.3 and takes
+* half the time, with the codes, offset and ripple unchanged (tt, seed 1: 0.0262 against 0.0260 mV).
+* The time step's tolerance as in the calibration bench.
+option reltol=1e-3 klu chgtol=1e-15
 set xtrtol=7
-* No KLU here: in the crossed phase it needed 16 iterations a time point against 4 for the default
-* solver, at twice the CPU time of the whole run
-option reltol=1e-3
 run
 let supply = v(vdd)[0]
 let half = supply/2

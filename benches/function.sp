@@ -43,8 +43,8 @@ csat sat 0 10f
 
 .control
 save v(vdd) v(out) v(ref) v(done) vsup#branch
-* KLU and the truncation tolerance as in the calibration bench
-option reltol=1e-3 klu
+* solver and tolerances as in the calibration bench
+option reltol=1e-3 klu chgtol=1e-15
 set xtrtol=7
 run
 let supply = v(vdd)[length(v(vdd)) - 1]

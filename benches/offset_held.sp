@@ -92,7 +92,8 @@ let code_held = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3] + 16*bits[4] + 32*bi
 alter vshort dc = 0
 
 * Input-referred offset at the corner's temperature, 0 C, 70 C and the corner's again. Each
-* divides out - ref by the gain to a 1 mV imbalance at the same temperature.
+* divides out - ref by the gain to a 1 mV imbalance at the same temperature, from a two-point
+* sweep whose second point starts from the first one's solution.
 let temps = vector(4)
 let temps[0] = corner_temp
 let temps[1] = 0
@@ -106,15 +107,12 @@ let index = 0
 while index < 4
   let celsius_now = temps[index]
   option temp = $&celsius_now
-  alter vin dc = 1m
-  op
-  let gains[index] = v(out) - v(ref)
-  alter vin dc = 0
-  op
-  let gains[index] = (gains[index] - (v(out) - v(ref)))/1m
-  let offsets[index] = (v(out) - v(ref))/gains[index]
-  let bias_v[index] = v(xdut.vbp)
-  let sensed[index] = v(celsius)
+  dc vin 0 1m 1m
+  let error = v(out) - v(ref)
+  let gains[index] = (error[1] - error[0])/1m
+  let offsets[index] = error[0]/gains[index]
+  let bias_v[index] = v(xdut.vbp)[0]
+  let sensed[index] = v(celsius)[0]
   let index = index + 1
 end
 setplot const

@@ -151,3 +151,20 @@ The first seeded flicker runs used PWL voltage sources, which ngspice searches f
 ## CI above its time budget with the chopped mode
 
 The first clean-clone CI run with the chopped mode (833dd84) took 41.1 min of wall time and 212.6 CPU-minutes on 8 cores. Besides the 20 `chopped` runs, `closed_loop` had grown from about 27 to 186 s a run, because it carried the chopped noise estimate's eleven extra noise analyses (each with its own operating point) and the crossed gain's transient, and the CH2 fault reran all of it at five corners, as did the `feedback` and `input_switch` configurations. The estimate and the crossed gain now have benches of their own (`chop_noise`, `crossed`), the density points went from seven to four, and the configurations run in two lanes. The run at f89f876 took 39.2 min and 190.6 CPU-minutes, still above the budget of 120 CPU-minutes and 20 min on 8 cores; about 95 min on 2 cores. The 20 `chopped` runs of about 200 CPU-seconds each are most of the remainder.
+
+## Trim sweep at a thousand Newton iterations a code, and false codes on KLU
+
+The `trim` bench's DC sweep over the 64 codes took about 160 s a run at tt, and with its 22 runs in CI (both configurations and the divider fault's reruns) it was about a third of CI's CPU time. Almost every code went through dynamic gmin stepping, about 1050 Newton iterations a code, although each started from the last code's solution; neither a larger iteration limit (300, 1000) nor a larger gmin or a shunt conductance stopped that. The nominal run at tt also had a false point at code 47, 0.43 mV low (steps of -0.27 and +0.59 mV on either side), reached through a transient operating point inside the sweep on KLU, where the default solver gave a normal step. The held-code drift, read from two-code DC sweeps on KLU, reached a false point in one rerun at slow_mos_fast_passives too (0.226 mV against 0.064 mV on the default solver), and the 0.083 mV of the CI run at f89f876 there was not reproduced by the default solver either.
+
+The bits now count up in one transient, 5 us a code, each code read 50 ns before the next count, and the drift's codes 31, 32 and 63 follow each other in a 15 us transient at each temperature. At the five corners the codes agree with the default solver's DC points within 0.1 uV, the four mismatch samples at tt give the old reach and carry ratio to the fifth digit, and a run takes about 55 s. With 500 ns and 1 us time steps one reading came out about 0.3 V off its neighbours, which was not traced further, so the step stays at 200 ns; the bench also checks that every reading sits on its code. KLU is off in this bench: it stopped one mismatch sample with "timestep too small" at a count and saved no time. The drift at slow_mos_fast_passives now reads 0.064 mV.
+
+## Whole-circuit transients at a sevenfold tighter time-step tolerance
+
+ngspice lowers the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the three benches with the logic in d_cosim (`calibration`, `chopped`, `function`) ran with a time-step control seven times tighter than the other benches. With `set xtrtol=7` alone, `calibration` at tt with nominal devices fell from 84 to 39 s with every figure unchanged, and a first clean-clone CI run passed with it. That run's worst offset after calibration, though, was 0.126 mV at tt, seed 1, where the offset at the reset code was 0.039 mV: `out - ref` was -5.2 mV at the first strobe in both settings, and the latch resolved it the other way with trtol 7, so the search ended on code 31 instead of 32. The same run of `chopped` ended on the same wrong code. With trtol 7 the small nodes of the latch are bound only by the charge tolerance chgtol (1e-14 C, about their whole charge), so the step ran across the regeneration. chgtol=1e-15 holds those nodes at least as tight as trtol 1 did, while the large nodes keep the looser tolerance: the seed reads code 32 and 0.03928 mV again, as with trtol 1, for about 11 % less time (75 against 84 s). Over the 16 runs of the specification's rows every code was that of trtol 1, the offsets agreed within 1.1e-6 mV and the gains within 1e-5 dB. A charge tolerance of 3e-15 C (57 s) and trtol 3 (52 s) also gave the right code for that seed, but they hold the latch's nodes two and three times looser than before and were not taken.
+
+The `chopped` bench also moved to KLU. On the schematic it once needed 16 Newton iterations a time point in the crossed phase against 4 for the default solver ("KLU twice as slow in the crossed phase" above); with every block extracted it keeps 4.3, and at tt, seed 1 it took 137 s against 294 s with the codes, offset (0.0262 against 0.0260 mV) and ripple unchanged. With KLU, xtrtol 7 and chgtol 1e-15 the same run took 84 s. Over the 20 runs of its rows every code was that of KLU with trtol 1, chop_offset agreed within 0.0009 mV, chop_gain within 0.011 dB and the ripple within 0.24 mV; chop_cal_time reads up to 0.18 us more, since `done` now comes up to 0.2 us after its clock edge from the smooth clock, which has no breakpoints. A pulse clock brings `done` back within 5 ns of the edge but took 119 s, so the clock stays smooth. `function` gives the same gain, supply current and `done` with the same settings.
+
+
+## Held offset at five Newton solutions from scratch a temperature
+
+Each `offset_held` run solved 14 operating points from scratch, each through dynamic gmin stepping (about 500 Newton iterations), and its 20 runs took about 15 CPU-minutes of CI. The gain and offset at each temperature now come from one two-point sweep of the bridge imbalance, 0 and 1 mV, whose second point starts from the first: ten solutions from scratch instead of fourteen, about a third less time, and the same offsets to the digits printed (tt and slow_mos_fast_passives, four seeds each). The search's six operating points still start from scratch, since each code follows from the last decision.
