@@ -64,11 +64,10 @@ signoff: build
 	  test -f build/signoff/$$name/spec/table.md && cat build/signoff/$$name/spec/table.md; \
 	done; exit $$status
 
-# what CI runs
+# what CI runs; rules and signoff in one make, so that the blocks are drawn once for both
 test: build
 	python3 -m pytest -q tests
-	$(MAKE) rules
-	$(MAKE) signoff
+	$(MAKE) rules signoff
 
 # one bench at one corner while designing: make sim BENCH=loop CORNER=tt
 sim: build

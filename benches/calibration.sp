@@ -13,19 +13,19 @@ Sonzero start-up calibration, whole circuit with cal_ctrl in d_cosim, one mismat
 vsup vdd 0 {vdd}
 iref vdd iref 5u
 
-* bridge of the bench, balanced until the step at 340 us (1 mV open-circuit)
+* bridge of the bench, balanced until the step at 300 us (1 mV open-circuit)
 vbridge top 0 0.6
 rsig_top top mid 10k
 rsig_bottom mid 0 10k
 rref_top top ref 10k
 rref_bottom ref 0 10k
-vin sig mid pwl(0 0 340u 0 341u 1m)
+vin sig mid pwl(0 0 300u 0 301u 1m)
 
-* 100 kHz clock with rising edges at 5 us + n 10 us, reset over three of them
-* cal_en rises 0.5 us after the edge at 55 us, the slow case for the synchroniser
+* 100 kHz clock with rising edges at 5 us + n 10 us, reset over one of them as in the chopped bench
+* cal_en rises 0.5 us after the edge at 15 us, the slow case for the synchroniser
 vclk clk_src 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
-vrst rst_src 0 pwl(0 0 32u 0 32.005u {vdd})
-vcal cal_src 0 pwl(0 0 55.5u 0 55.505u {vdd} 70u {vdd} 70.005u 0)
+vrst rst_src 0 pwl(0 0 12u 0 12.005u {vdd})
+vcal cal_src 0 pwl(0 0 15.5u 0 15.505u {vdd} 30u {vdd} 30.005u 0)
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rcal cal_src cal_en 1k
@@ -39,7 +39,7 @@ csat sat 0 10f
 * A 500 ns step and reltol=1e-3 gave every figure of a 50 ns step and reltol=1e-4 to within 2e-5
 * of its value (tt, seed 1, all six blocks extracted) at 46 % of the CPU time: the edges set the
 * step, and out is read where it has settled.
-.tran 500n 390u
+.tran 500n 350u
 
 .control
 save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
@@ -58,13 +58,16 @@ let error = v(out) - v(ref)
 let code = (v(xdut.trim0) + 2*v(xdut.trim1) + 4*v(xdut.trim2) + 8*v(xdut.trim3) + 16*v(xdut.trim4) + 32*v(xdut.trim5))/supply
 
 * code and offset at the reset code, before the search
-meas tran code_before find code at=54u
-meas tran error_before find error at=54u
+meas tran code_before find code at=14u
+meas tran error_before find error at=14u
 
 * timing
 meas tran enable_at when v(cal_en)=$&half rise=1
 meas tran done_at when v(done)=$&half rise=1
 let cal_time_us = 1e6*(done_at - enable_at)
+if done_at > 290u
+  echo "Error: done came after the code and offset are read"
+end
 
 * the comparator must be at a rail whenever the logic samples it
 let unresolved = 0
@@ -82,10 +85,10 @@ if unresolved > 0
 end
 
 * after the search, then the gain to a 1 mV bridge step in the same run
-meas tran code_after find code at=330u
-meas tran sat_after find v(sat) at=330u
-meas tran error_after find error at=330u
-meas tran error_step find error at=388u
+meas tran code_after find code at=290u
+meas tran sat_after find v(sat) at=290u
+meas tran error_after find error at=290u
+meas tran error_step find error at=348u
 let gain = (error_step - error_after)/1m
 let step_gain_db = 20*log10(gain)
 let offset_before_mv = 1000*abs(error_before)/gain
@@ -97,7 +100,7 @@ let done_v = v(done)
 let short_v = v(xdut.short)
 set tranplot = $curplot
 setplot new
-compose time_s start=0 stop=390u step=1u
+compose time_s start=0 stop=350u step=1u
 setscale time_s
 let error_v = interpolate({$tranplot}.error)
 let trim_code = interpolate({$tranplot}.code)

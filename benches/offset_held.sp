@@ -37,15 +37,12 @@ btemp celsius 0 v=temper
 rtemp celsius 0 1meg
 
 .control
-* KLU as in the trim bench (ngspice's .noise does not run on it, so only the DC benches use it)
+* KLU halves this bench's time (ngspice's .noise does not run on it, so only DC benches use it)
 option klu
 * loop vectors live in the const plot, where every later op plot can reach them
-op
-let rail = v(vdd)
-let start_temp = v(celsius)
 setplot const
-let supply = op1.rail
-let corner_temp = op1.start_temp
+let supply = @vsup[dc]
+let corner_temp = vector(1)
 let bits = vector(6)*0
 
 * search at the corner's temperature: inputs shorted, search cell on, reset code 32,
@@ -68,6 +65,9 @@ while bit >= 0
   let level = bits[5]*supply
   alter vb5 dc = $&level
   op
+  if bit eq 5
+    let corner_temp[0] = v(celsius)
+  end
   if v(out) > v(ref)
     let bits[bit] = 0
   end

@@ -160,7 +160,7 @@ The bits now count up in one transient, 5 us a code, each code read 50 ns before
 
 ## Whole-circuit transients at a sevenfold tighter time-step tolerance
 
-ngspice lowers the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the three benches with the logic in d_cosim (`calibration`, `chopped`, `function`) ran with a time-step control seven times tighter than the other benches. With `set xtrtol=7` alone, `calibration` at tt with nominal devices fell from 84 to 39 s with every figure unchanged, and a first clean-clone CI run passed with it. That run's worst offset after calibration, though, was 0.126 mV at tt, seed 1, where the offset at the reset code was 0.039 mV: `out - ref` was -5.2 mV at the first strobe in both settings, and the latch resolved it the other way with trtol 7, so the search ended on code 31 instead of 32. The same run of `chopped` ended on the same wrong code. With trtol 7 the small nodes of the latch are bound only by the charge tolerance chgtol (1e-14 C, about their whole charge), so the step ran across the regeneration. chgtol=1e-15 holds those nodes at least as tight as trtol 1 did, while the large nodes keep the looser tolerance: the seed reads code 32 and 0.03928 mV again, as with trtol 1, for about 11 % less time (75 against 84 s). Over the 16 runs of the specification's rows every code was that of trtol 1, the offsets agreed within 1.1e-6 mV and the gains within 1e-5 dB. A charge tolerance of 3e-15 C (57 s) and trtol 3 (52 s) also gave the right code for that seed, but they hold the latch's nodes two and three times looser than before and were not taken.
+ngspice lowers the truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so the three benches with the logic in d_cosim (`calibration`, `chopped`, `function`) ran with a time-step control seven times tighter than the other benches. With `set xtrtol=7` alone, `calibration` at tt with nominal devices fell from 84 to 39 s with every figure unchanged, and a first clean-clone CI run passed with it. That run's worst offset after calibration, though, was 0.126 mV at tt, seed 1, where the offset at the reset code was 0.039 mV: `out - ref` was -5.2 mV at the first strobe in both settings, and the latch resolved it the other way with trtol 7, so the search ended on code 31 instead of 32. The same run of `chopped` ended on the same wrong code. With trtol 7 the small nodes of the latch are bound only by the charge tolerance chgtol (1e-14 C, about their whole charge), so the step ran across the regeneration. chgtol=1e-15 holds those nodes at least as tight as trtol 1 did, while the large nodes keep the looser tolerance: the seed reads code 32 and 0.03928 mV again, as with trtol 1, for about 11 % less time (75 against 84 s). Over the 16 runs of the specification's rows every code was that of trtol 1, the offsets agreed within 1.1e-6 mV and the gains within 1e-5 dB. A charge tolerance of 3e-15 C (57 s) and trtol 3 (52 s) also gave the right code for that seed, but they hold the latch's nodes two and three times looser than before; with 3e-15 C three of the four fast_cold seeds stopped with d_cosim's "XSPICE time is behind vtime" (the analog side stepped back behind a time the logic had already reached), so it was dropped.
 
 The `chopped` bench also moved to KLU. On the schematic it once needed 16 Newton iterations a time point in the crossed phase against 4 for the default solver ("KLU twice as slow in the crossed phase" above); with every block extracted it keeps 4.3, and at tt, seed 1 it took 137 s against 294 s with the codes, offset (0.0262 against 0.0260 mV) and ripple unchanged. With KLU, xtrtol 7 and chgtol 1e-15 the same run took 84 s. Over the 20 runs of its rows every code was that of KLU with trtol 1, chop_offset agreed within 0.0009 mV, chop_gain within 0.011 dB and the ripple within 0.24 mV; chop_cal_time reads up to 0.18 us more, since `done` now comes up to 0.2 us after its clock edge from the smooth clock, which has no breakpoints. A pulse clock brings `done` back within 5 ns of the edge but took 119 s, so the clock stays smooth. `function` gives the same gain, supply current and `done` with the same settings.
 
@@ -168,3 +168,7 @@ The `chopped` bench also moved to KLU. On the schematic it once needed 16 Newton
 ## Held offset at five Newton solutions from scratch a temperature
 
 Each `offset_held` run solved 14 operating points from scratch, each through dynamic gmin stepping (about 500 Newton iterations), and its 20 runs took about 15 CPU-minutes of CI. The gain and offset at each temperature now come from one two-point sweep of the bridge imbalance, 0 and 1 mV, whose second point starts from the first: ten solutions from scratch instead of fourteen, about a third less time, and the same offsets to the digits printed (tt and slow_mos_fast_passives, four seeds each). The search's six operating points still start from scratch, since each code follows from the last decision.
+
+## CI at 121.5 CPU-minutes after the cuts above
+
+The clean-clone run with the trim staircase, the whole-circuit transients at trtol 7 and chgtol 1e-15, KLU in `chopped` and the two-point sweeps of `offset_held` took 21.9 min of wall time and 121.5 CPU-minutes, against 190.6 before. Three small cuts followed: the `calibration` bench starts its calibration 40 us earlier (reset over one clock edge and `cal_en` 0.5 us after the edge at 15 us, as in `chopped`), with every reading at the same time after `cal_en` and a check that `done` comes before them; `offset_held` takes the supply from its source instead of an operating point of its own; and `make test` draws the blocks once for `make rules` and `signoff` instead of twice.
