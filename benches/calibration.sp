@@ -57,9 +57,14 @@ let half = supply/2
 let error = v(out) - v(ref)
 let code = (v(xdut.trim0) + 2*v(xdut.trim1) + 4*v(xdut.trim2) + 8*v(xdut.trim3) + 16*v(xdut.trim4) + 32*v(xdut.trim5))/supply
 
-* code and offset at the reset code, before the search
-meas tran code_before find code at=14u
-meas tran error_before find error at=14u
+* code and offset at the reset code, read just before short rises at 45 us (the third clock edge
+* after cal_en), when out has settled from the reset code for about 40 us
+meas tran code_before find code at=44u
+meas tran error_before find error at=44u
+meas tran short_before find v(xdut.short) at=44u
+if short_before > half
+  echo "Error: short rose before the offset at the reset code was read"
+end
 
 * timing
 meas tran enable_at when v(cal_en)=$&half rise=1
