@@ -110,8 +110,8 @@ The plan was reviewed against the specification before any design work, by readi
    * - R20
      - CI's time for the drawn blocks and the chopped mode was not budgeted, and a 2-core machine must end within 120 minutes.
      - minor
-     - ``.ci/run`` prints its wall and CPU time (user and system of all its processes). Where the drawn blocks made CI longer, benches were shortened, never a row's corners or seeds: the long transients take 500 ns steps with reltol=1e-3, the input range 20 uV steps, and the trim bench walks its codes in one DC sweep (``doc/failures.md``, "Calibration bench four times slower with every block extracted").
-     - ``.ci/run`` on a clean clone of 23e9cb7 printed 14.2 min of wall time and 79.3 CPU-minutes on 8 cores; the first run with every block drawn had taken 35.9 min and 203 CPU-minutes. With the chopped mode, the clean-clone run at 833dd84 took 41.1 min and 212.6 CPU-minutes and the one at f89f876 39.2 min and 190.6 CPU-minutes, above the budget of 120 CPU-minutes and the 20 min on 8 cores; on 2 cores that is about 95 min against the limit of 120. The 20 ``chopped`` runs take about 200 CPU-seconds each. Kept: a smooth clock source and shorter windows in ``chopped``, the crossed gain and the noise estimate in benches of their own, two lanes of configurations; dropped: KLU (``doc/failures.md``). The budget is not met and this finding stays open.
+     - ``.ci/run`` prints its wall and CPU time (user and system of all its processes), and the README keeps the CPU-seconds of each bench. Benches were made cheaper, never a row's corners or seeds: 500 ns steps with reltol=1e-3 in the long transients, 20 uV steps in the input range, the chopped noise estimate and the crossed gain in benches of their own, two lanes of configurations; then the trim codes walked in one transient instead of a DC sweep, trtol 7 with a tenfold tighter charge tolerance in the three benches with the logic in d_cosim, KLU in ``chopped``, two-point sweeps in ``offset_held`` and an earlier calibration in ``calibration`` (``doc/failures.md``, each checked against the old settings figure by figure). The last clean-clone run is under the budget of 120 CPU-minutes, but by less than the spread between runs on this machine, so this finding stays open for margin, which the power-down bench and the assembled macro will need as well.
+     - ``.ci/run`` on clean clones: 23e9cb7 79.3 CPU-minutes (14.2 min of wall time on 8 cores); with every block drawn 203; with the chopped mode 212.6 at 833dd84 and 190.6 at f89f876 (39.2 min); after the cuts 121.5 at 5b30a16 (21.9 min), 128.0 at 4c3ebe4 (21.5 min) and 109.5 at 6972c51 (18.9 min). Unchanged benches took 0.65 to 1.3 times as long from one of the last runs to the next, so the printed figure moves by up to about 15 % from run to run. On 2 cores the work needs about 55 to 65 min.
    * - R21
      - Once the trim DAC is drawn, its divider fault (one output device instead of two) would stop reaching the simulation if the layout script drew a fixed list of devices.
      - minor

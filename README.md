@@ -21,7 +21,7 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit f89f876, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 39.2 min of wall time on 8 cores and 190.6 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end), above the budget of 120 CPU-minutes (see below). The commits after it change only the documents, their PNG files and one plot title in `doc/plot_datasheet.py`.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 6972c51, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 18.9 min of wall time on 8 cores and 109.5 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end), under the budget of 120 CPU-minutes by less than the spread between runs (see below). The commits after it change only the documents and their PNG files.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -33,13 +33,13 @@ The figures below come from `.ci/run` (`make test`) on a clean clone of commit f
 | trim reach, each side | at least 4 mV | 4.61 mV (4.61 to 5.64) | fast_cold | core, bias and DAC extracted |
 | offset after calibration | at most 0.5 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
 | offset after calibration (stretch) | at most 0.2 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
-| offset at the reset code (reported) | none | 0.001 to 0.312 mV | | six blocks extracted, with logic |
-| calibration time from enable | at most 300 us | 259.5 us | every run | six blocks extracted, with logic |
+| offset at the reset code (reported) | none | 0.001 to 0.311 mV | | six blocks extracted, with logic |
+| calibration time from enable | at most 300 us | 259.5 us (259.5 to 259.51) | every run | six blocks extracted, with logic |
 | gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.75 to 40.12 dB | fast_cold, seed 4 (low end) | six blocks extracted, with logic |
 | gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | six blocks extracted, with logic |
 | supply current | at most 180 uA | 69.8 uA | tt | six blocks extracted, with logic (transient) |
 | offset of a held code at 0 C and 70 C (project row) | at most 0.5 mV | 0.223 mV | slow_mos_fast_passives, seed 4 | six blocks extracted |
-| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.083 mV | slow_mos_fast_passives | core, bias and DAC extracted |
+| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.074 mV (0.036 to 0.074) | fast_cold | core, bias and DAC extracted |
 | carry step over the mean step (project row) | at most 1.2 | 1.104 (0.968 to 1.104) | tt, seed 2 | core, bias and DAC extracted |
 | model noise against the transistors | within 1 dB | -0.0005 dB | fast_cold | model against the extractions |
 | calibration yield at 0.5 mV (stretch) | none | 100 % of 100000 draws | every corner | model |
@@ -52,7 +52,7 @@ The figures below come from `.ci/run` (`make test`) on a clean clone of commit f
 | **chopped mode (project rows)** | | | | |
 | offset, `out - ref` over one chop period over the run's gain | at most 0.2 mV | 0.080 mV (0.003 to 0.080) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
 | gain to a 1 mV bridge step | 39.5 to 40.5 dB | 39.72 to 40.12 dB | slow_mos_fast_passives, seed 4 (low end) | six blocks extracted, with logic |
-| calibration with both searches, `cal_en` to `done` | at most 600 us | 489.6 us (489.5 to 489.6) | slow_cold, seed 3 | six blocks extracted, with logic |
+| calibration with both searches, `cal_en` to `done` | at most 600 us | 489.7 us (489.5 to 489.7) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
 | ripple at `out`, peak to peak (reported) | none | 54.6 mV (6.2 to 54.6) | slow_mos_fast_passives, seed 2 | six blocks extracted, with logic |
 | noise 1 Hz to 1 kHz, estimate | at most 1.5 uVrms | 1.21 uVrms (0.94 to 1.21) | slow_hot | six blocks extracted (.noise, estimate) |
 | noise 0.5 to 100 Hz, estimate (reported) | none | 0.54 uVrms (0.39 to 0.54) | slow_hot | six blocks extracted (.noise, estimate) |
@@ -60,7 +60,7 @@ The figures below come from `.ci/run` (`make test`) on a clean clone of commit f
 | closed-loop gain, choppers held crossed | 39.5 to 40.5 dB | 39.75 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted (transient) |
 | offset one code leaves when chopped, nominal devices (reported) | none | -0.024 to +0.421 mV | slow_mos_fast_passives (high end) | core, bias and DAC extracted |
 
-The chopped noise is an estimate: .noise of the closed loop with the choppers straight, each chopped device (pair, loads, degeneration, trim DAC) taken at its density at 50 kHz across the band. A seeded flicker transient outside CI (`make flicker-transient`, schematic, tt, with the netlists and scripts of f89f876) gives 2.615 uVrms straight and 0.154 uVrms chopped for the pair's flicker alone from 10 Hz to 1 kHz. [The datasheet](doc/datasheet.md) describes the chopped mode, its calibration with two searches and its ripple, which is set by the charge the drains carry across at each edge rather than by the two codes.
+The chopped noise is an estimate: .noise of the closed loop with the choppers straight, each chopped device (pair, loads, degeneration, trim DAC) taken at its density at 50 kHz across the band. A seeded flicker transient outside CI (`make flicker-transient`, schematic, tt, with the netlists and scripts of f89f876, which the later commits did not change) gives 2.615 uVrms straight and 0.154 uVrms chopped for the pair's flicker alone from 10 Hz to 1 kHz. [The datasheet](doc/datasheet.md) describes the chopped mode, its calibration with two searches and its ripple, which is set by the charge the drains carry across at each edge rather than by the two codes.
 
 Each drawn block's own configuration has zero DRC errors, an LVS match and its locked row on its extraction at the four corners of its lock, with the other blocks as schematics:
 
@@ -81,11 +81,39 @@ The offset after calibration is the residual of the search. The search cell move
 
 Every row of the specification is measured and met, in the straight mode with the new core. `signoff/pending` holds one row, the kit's LU.b check, which flags an N+ shape only when all of it lies beyond 20 um of a tie: with the tie strip left out it now flags the chopper switches but still passes the load row's N+ at 22.6 um, and `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn or with the choppers.
 
-CI's time is above the project's budget. The 20 `chopped` runs (about 200 CPU-seconds each) and the new benches took CI from 79.3 to 190.6 CPU-minutes, and from 14.2 to 39.2 min of wall time on 8 cores, where the rule is under 20 min. On a 2-core machine the same work would need about 95 min, against the limit of 120 min. Three ways to shorten it were tried and kept (a smooth clock source and shorter windows in `chopped`, the crossed gain and the noise estimate in benches of their own so that `closed_loop` and the CH2 fault's reruns stay short, the two lanes of configurations), and one was dropped (KLU, twice as slow in the crossed phase); `doc/failures.md` has each. It stays open: the next step is a cheaper whole-circuit transient, for example the chopped rows from one run with the calibration bench.
+CI's time fell from 190.6 CPU-minutes (f89f876, 39.2 min of wall time on 8 cores) to 109.5 (6972c51, 18.9 min), under the budget of 120 CPU-minutes. The margin is thin: the two clean-clone runs before it, with the same benches but for the earlier calibration start, a saved operating point and the reading time of one reported figure, printed 121.5 (5b30a16) and 128.0 CPU-minutes (4c3ebe4), and benches that did not change at all took 0.65 to 1.3 times as long from one run to the next on this machine (`input_range` 190 s in one run and 124 s in the next). On a 2-core machine the work needs about 55 to 65 min. The cuts, each checked against the old settings figure by figure (`doc/failures.md`): the `trim` bench walks its 64 codes in one transient instead of a DC sweep that needed gmin stepping at every code (and had reached false points on KLU); the three benches with the logic in d_cosim keep ngspice's usual truncation tolerance (trtol 7, which ngspice lowers to 1 when XSPICE devices are present) with a tenfold tighter charge tolerance, so that the comparator's latch is stepped at least as finely as before; `chopped` runs on KLU; `offset_held` takes its gains from two-point sweeps and needs no operating point of its own; `calibration` starts 40 us earlier; `make test` draws the blocks once for the rules and the sign-off. Tried and dropped: trtol 7 alone (the latch resolved -5.2 mV the wrong way at tt, seed 1), a charge tolerance of 3e-15 C (d_cosim stopped at fast_cold), larger time steps in the trim staircase (runs stopped at a count), and a pulse clock in `chopped` (slower). The next cut that the plan names, the 72 shorted dummies left out of the simulated netlists, gave 13 % less time on one `chopped` run outside CI; it needs extracted netlists of the project's own and is not built.
+
+The table gives the CPU-seconds of each bench in the run at 6972c51, summed over its run folders from each folder's start and end times (every ngspice run is one thread, and a fault's reruns are listed under the fault). They add up to 6449 s; the rest of the 6573 s that `.ci/run` printed (109.5 min) went to the installs, the builds, the Python tests, `make rules`, DRC, LVS and extraction.
+
+| Configuration | Bench | Runs | CPU-s |
+|---|---|---|---|
+| `sonzero` | chopped | 20 | 1487 |
+| `sonzero` | calibration | 16 | 1103 |
+| `sonzero` | trim | 9 | 460 |
+| `sonzero` | offset_held | 20 | 376 |
+| `sonzero` | trim, fault trim_divider_output | 5 | 357 |
+| `sonzero` | model | 5 | 343 |
+| `sonzero` | chop_noise | 5 | 244 |
+| `sonzero` | closed_loop | 5 | 206 |
+| `sonzero` | function | 1 | 171 |
+| `sonzero` | input_range | 5 | 124 |
+| `sonzero` | flow | 1 | 112 |
+| `sonzero` | crossed, fault ch2_crossed_straight | 5 | 105 |
+| `sonzero` | loop, fault replica_ratio | 5 | 101 |
+| `sonzero` | loop | 5 | 76 |
+| `sonzero` | crossed | 5 | 53 |
+| `sonzero` | flicker_pmos, logic, logic with fault short_trial_settle | 7 | 2 |
+| `comparator` | calibration | 16 | 615 |
+| `comparator` | comparator, and with fault comparator_latch_wire | 8 | 40 |
+| `trim_dac` | trim | 8 | 246 |
+| `feedback` | closed_loop | 4 | 87 |
+| `ota_core` | loop | 4 | 54 |
+| `bias` | loop, bias_op | 5 | 51 |
+| `input_switch` | closed_loop | 4 | 36 |
 
 ## Recalibration
 
-The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The worst drift rate is about 2.8 uV/K (the same run); the trim's own part is at most 0.083 mV over 15 K (`trim`, drift_15k_mv). To hold the 0.2 mV stretch bar, the host must pulse `cal_en` again once the patch has moved 30 K from the temperature of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 2.8 uV/K over 30 K adds about 0.084 mV.
+The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The worst drift rate is about 2.8 uV/K (the same run); the trim's own part is at most 0.074 mV over 15 K (`trim`, drift_15k_mv, fast_cold). To hold the 0.2 mV stretch bar, the host must pulse `cal_en` again once the patch has moved 30 K from the temperature of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 2.8 uV/K over 30 K adds about 0.084 mV.
 
 ## Blocks
 

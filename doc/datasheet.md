@@ -51,7 +51,7 @@ The corners of the sign-off are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 70 C), s
 
 ## Results
 
-The figures come from `.ci/run` (`make test`) on a clean clone of commit f89f876, run on 2026-12-26 in 39.2 min of wall time on 8 cores and 190.6 min of CPU time, where all seven configurations ended SIGNOFF PASS. Every analog block is drawn; each bench simulates the blocks it holds from their C extractions, with the kit's standard cells (buffers and the chop driver) from their SPICE netlists and the calibration logic in d_cosim where the source says so. Each figure is the worst over the five corners and, where a row has samples, over four mismatch seeds. The model's figures come from the model, fed by block simulations of the same extractions at the same corner. Every row below the line "chopped mode" is a project row; the rows above it hold in the straight mode, with `chop_en` low.
+The figures come from `.ci/run` (`make test`) on a clean clone of commit 6972c51, run on 2026-12-26 in 18.9 min of wall time on 8 cores and 109.5 min of CPU time, where all seven configurations ended SIGNOFF PASS. Every analog block is drawn; each bench simulates the blocks it holds from their C extractions, with the kit's standard cells (buffers and the chop driver) from their SPICE netlists and the calibration logic in d_cosim where the source says so. Each figure is the worst over the five corners and, where a row has samples, over four mismatch seeds. The model's figures come from the model, fed by block simulations of the same extractions at the same corner. Every row below the line "chopped mode" is a project row; the rows above it hold in the straight mode, with `chop_en` low.
 
 | Quantity | Limit | Worst (range) | Where | Source |
 |---|---|---|---|---|
@@ -62,10 +62,10 @@ The figures come from `.ci/run` (`make test`) on a clean clone of commit f89f876
 | offset after calibration | at most 0.5 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
 | offset after calibration (stretch) | at most 0.2 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
 | offset of a held code at 0 C and at 70 C | at most 0.5 mV | 0.223 mV (0.109 to 0.223) | slow_mos_fast_passives, seed 4 | six blocks extracted |
-| offset at the reset code (reported) | none | 0.001 to 0.312 mV | | six blocks extracted, with logic |
+| offset at the reset code (reported) | none | 0.001 to 0.311 mV | | six blocks extracted, with logic |
 | calibration time from `cal_en` | at most 300 us | 259.5 us | every run | six blocks extracted, with logic |
 | trim reach, each side | at least 4 mV | 4.61 mV (4.61 to 5.64) | fast_cold | core, bias and DAC extracted |
-| held-code drift of the trim over 15 K, 4 mV trim | at most 0.16 mV | 0.083 mV | slow_mos_fast_passives | core, bias and DAC extracted |
+| held-code drift of the trim over 15 K, 4 mV trim | at most 0.16 mV | 0.074 mV (0.036 to 0.074) | fast_cold | core, bias and DAC extracted |
 | carry step over the mean step | at most 1.2 | 1.104 (0.968 to 1.104) | tt, seed 2 | core, bias and DAC extracted |
 | phase margin, unity feedback into 2 pF | at least 55 deg | 76.6 deg (76.6 to 83.9) | fast_cold | core, bias and DAC extracted |
 | unity-gain bandwidth into 2 pF | at least 4 MHz | 5.48 MHz (5.48 to 7.66) | slow_hot | core, bias and DAC extracted |
@@ -83,7 +83,7 @@ The figures come from `.ci/run` (`make test`) on a clean clone of commit f89f876
 | **chopped mode** | | | | |
 | offset in chopped mode, over one chop period | at most 0.2 mV | 0.080 mV (0.003 to 0.080) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
 | gain to a bridge step in chopped mode | 39.5 to 40.5 dB | 39.72 to 40.12 dB | slow_mos_fast_passives, seed 4 (low end) | six blocks extracted, with logic |
-| calibration time with both searches | at most 600 us | 489.6 us (489.5 to 489.6) | slow_cold, seed 3 | six blocks extracted, with logic |
+| calibration time with both searches | at most 600 us | 489.7 us (489.5 to 489.7) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
 | ripple at `out`, peak to peak (reported) | none | 6.2 to 54.6 mV | slow_mos_fast_passives (high end) | six blocks extracted, with logic |
 | noise, 1 Hz to 1 kHz, estimate | at most 1.5 uVrms | 1.21 uVrms (0.94 to 1.21) | slow_hot | six blocks extracted (.noise, estimate) |
 | noise, 0.5 to 100 Hz, estimate (reported) | none | 0.39 to 0.54 uVrms | slow_hot (high end) | six blocks extracted (.noise, estimate) |
@@ -110,7 +110,7 @@ A `cal_en` whose synchronised edge arrives before `done` rises is ignored, and o
 
 ## Recalibration after a temperature change
 
-A held code trims less or more as the temperature moves away from the temperature of its calibration, and the amplifier's own mismatch offset moves too. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl`, then holds it with the search cell off while the whole circuit, with the same mismatch draw, goes to 0 C and to 70 C. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C; 0.109 to 0.223 mV over the five corners and four seeds), so the offset stays within 0.5 mV over the whole range of 0 to 70 C without a new calibration. The worst rate of change is about 2.8 uV/K (the same run); the trim's own part of it is at most 0.083 mV over 15 K (`trim`, drift_15k_mv). To hold 0.2 mV, the host must pulse `cal_en` again once the temperature has moved 30 K from that of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 30 K at that rate adds about 0.084 mV. The same rule holds in the chopped mode, where a new `cal_en` runs both searches.
+A held code trims less or more as the temperature moves away from the temperature of its calibration, and the amplifier's own mismatch offset moves too. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl`, then holds it with the search cell off while the whole circuit, with the same mismatch draw, goes to 0 C and to 70 C. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C; 0.109 to 0.223 mV over the five corners and four seeds), so the offset stays within 0.5 mV over the whole range of 0 to 70 C without a new calibration. The worst rate of change is about 2.8 uV/K (the same run); the trim's own part of it is at most 0.074 mV over 15 K (`trim`, drift_15k_mv, fast_cold). To hold 0.2 mV, the host must pulse `cal_en` again once the temperature has moved 30 K from that of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 30 K at that rate adds about 0.084 mV. The same rule holds in the chopped mode, where a new `cal_en` runs both searches.
 
 ## Chopped mode
 
@@ -135,7 +135,7 @@ With `chop_en` high when `cal_en` is taken, the straight search runs as in the s
 | `short` rises | 2 | |
 | straight search ends, `chop` rises | 25 | |
 | first crossed strobe | 31 | |
-| `done` rises, `short` falls, chopping starts with `chop` low | 48 | 489.5 to 489.6 us after `cal_en` in every `chopped` run (at most 600 us) |
+| `done` rises, `short` falls, chopping starts with `chop` low | 48 | 489.5 to 489.7 us after `cal_en` in every `chopped` run (at most 600 us) |
 
 `chop` is low through reset, through the straight search and whenever the synchronised `chop_en` is low. `chop_en` passes two flops, so a change acts at the third rising edge. A fall during the straight search leaves a straight-only calibration, a fall during the crossed search drops that search with `done` raised at once and the straight code held, and a fall while chopping stops it with `chop` low and the straight code on the DAC. Chopping resumes on a rising `chop_en` only if the last calibration finished its crossed search, and a `cal_en` while chopping runs both searches again. The logic bench checks each of these cases.
 
@@ -186,7 +186,7 @@ Every analog block is drawn by a short KLayout script in `layout/` with the kit'
 
 ## Curves
 
-The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-png`) from the data that the benches wrote in the clean-clone CI run of f89f876. Each names its source in its caption, and the caption names the commit and the configuration.
+The curves are drawn by `doc/plot_datasheet.py` (`make datasheet-png`) from the data that the benches wrote in the clean-clone CI run of 6972c51. Each names its source in its caption, and the caption names the commit and the configuration.
 
 ![Loop gain and phase of the OTA at the four corners](loop_gain.png)
 

@@ -156,7 +156,7 @@ The first clean-clone CI run with the chopped mode (833dd84) took 41.1 min of wa
 
 The `trim` bench's DC sweep over the 64 codes took about 160 s a run at tt, and with its 22 runs in CI (both configurations and the divider fault's reruns) it was about a third of CI's CPU time. Almost every code went through dynamic gmin stepping, about 1050 Newton iterations a code, although each started from the last code's solution; neither a larger iteration limit (300, 1000) nor a larger gmin or a shunt conductance stopped that. The nominal run at tt also had a false point at code 47, 0.43 mV low (steps of -0.27 and +0.59 mV on either side), reached through a transient operating point inside the sweep on KLU, where the default solver gave a normal step. The held-code drift, read from two-code DC sweeps on KLU, reached a false point in one rerun at slow_mos_fast_passives too (0.226 mV against 0.064 mV on the default solver), and the 0.083 mV of the CI run at f89f876 there was not reproduced by the default solver either.
 
-The bits now count up in one transient, 5 us a code, each code read 50 ns before the next count, and the drift's codes 31, 32 and 63 follow each other in a 15 us transient at each temperature. At the five corners the codes agree with the default solver's DC points within 0.1 uV, the four mismatch samples at tt give the old reach and carry ratio to the fifth digit, and a run takes about 55 s. With 500 ns and 1 us time steps one reading came out about 0.3 V off its neighbours, which was not traced further, so the step stays at 200 ns; the bench also checks that every reading sits on its code. KLU is off in this bench: it stopped one mismatch sample with "timestep too small" at a count and saved no time. The drift at slow_mos_fast_passives now reads 0.064 mV.
+The bits now count up in one transient, 5 us a code, each code read 50 ns before the next count, and the drift's codes 31, 32 and 63 follow each other in a 15 us transient at each temperature. At the five corners the codes agree with the default solver's DC points within 0.1 uV, the four mismatch samples at tt give the old reach and carry ratio to the fifth digit, and a run takes about 55 s. With 500 ns, 1 us and 2 us time steps the readings past some count came out wrong (zeros from ngspice's interpolate, not traced further), and with 1 us steps runs stopped with "timestep too small" at node iref at a count, with 50 ns and with 200 ns bit edges alike, so the step stays at 200 ns; the bench also checks that every reading sits on its code. KLU is off in this bench: it stopped one mismatch sample with "timestep too small" at a count and saved no time. The drift at slow_mos_fast_passives now reads 0.064 mV.
 
 ## Whole-circuit transients at a sevenfold tighter time-step tolerance
 
@@ -172,3 +172,5 @@ Each `offset_held` run solved 14 operating points from scratch, each through dyn
 ## CI at 121.5 CPU-minutes after the cuts above
 
 The clean-clone run with the trim staircase, the whole-circuit transients at trtol 7 and chgtol 1e-15, KLU in `chopped` and the two-point sweeps of `offset_held` took 21.9 min of wall time and 121.5 CPU-minutes, against 190.6 before. Three small cuts followed: the `calibration` bench starts its calibration 40 us earlier (reset over one clock edge and `cal_en` 0.5 us after the edge at 15 us, as in `chopped`), with every reading at the same time after `cal_en` and a check that `done` comes before them; `offset_held` takes the supply from its source instead of an operating point of its own; and `make test` draws the blocks once for `make rules` and `signoff` instead of twice.
+
+The run after these cuts (4c3ebe4) printed 128.0 CPU-minutes, more than the one before, and its offset at the reset code read up to 0.309 mV against 0.311: read 9 us after the reset code was set, out had not finished a slow settling tail of a few microvolts. The reading now comes just before `short` rises, about 40 us after the reset code, with a check that `short` is still low, and gives the old figures again. The next clean-clone run (6972c51) printed 109.5 CPU-minutes. Benches that no change touched took 0.65 to 1.3 times as long between these runs (`input_range` 190 and 124 s, `model` 467 and 343 s), so the printed CPU time of the same work moves by up to about 15 % from run to run on this machine, and the budget is met with less margin than that.
