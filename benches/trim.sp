@@ -150,15 +150,12 @@ end
 alter vcode dc = 0
 let bit = 0
 while bit < 5
-  alter vb$&bit dc = $&supply
+  set source = vb$&bit
+  alter {$source} dc = $&supply
+  alter @{$source}[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
   let bit = bit + 1
 end
 alter vb5 dc = 0
-alter @vb0[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
-alter @vb1[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
-alter @vb2[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
-alter @vb3[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
-alter @vb4[pwl] = [ 0 $&supply 5u $&supply 5.05u 0 10u 0 10.05u $&supply ]
 alter @vb5[pwl] = [ 0 0 5u 0 5.05u $&supply ]
 setplot const
 let held = vector(6)
