@@ -21,7 +21,7 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 6972c51, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 18.9 min of wall time on 8 cores and 109.5 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end), under the budget of 120 CPU-minutes by less than the spread between runs (see below). The commits after it change only the documents and their PNG files.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 6972c51, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 18.9 min of wall time on 8 cores and 109.5 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end), under the budget of 120 CPU-minutes by less than the spread between runs (see below). The commits after it change only the documents, their PNG files and, in ad3e59e, the way `benches/trim.sp` sets its drift sequence's bit waveforms (one loop instead of five lines); a clean-clone run of ad3e59e passed with every results table equal to that of 6972c51, in 18.8 min and 109.6 CPU-minutes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
