@@ -108,6 +108,14 @@ let chop_offset_mv = 1000*abs(error_balanced)/gain
 let chop_ripple_mv = 1000*(error_max - error_min)
 print code_straight code_crossed sat_after unresolved chop_cal_time_us chop_gain_db chop_offset_mv chop_ripple_mv
 
+* out - ref as a sampler reads it, in the last 4 us before each rising clock edge of the averaging
+* window (535 us and 545 us), one reading from each phase and clear of the spike at the chop edges
+meas tran settled_a avg error from=531u to=535u
+meas tran settled_b avg error from=541u to=545u
+let chop_offset_sampled_mv = 1000*abs(settled_a + settled_b)/2/gain
+let chop_settled_ripple_mv = 1000*abs(settled_a - settled_b)
+print chop_offset_sampled_mv chop_settled_ripple_mv
+
 * chopping after calibration for the datasheet, resampled every 0.1 us
 set tranplot = $curplot
 setplot new
