@@ -27,6 +27,14 @@ netlist/%.spice: netlist/%.py
 layout: netlist
 	mkdir -p build/gds build/tmp
 	for block in $(BLOCKS); do $(DRAW) layout/$$block.py || exit 1; done
+	$(MAKE) lean
+
+# Each block's extraction from its own configuration, and a copy without its shorted dummies that
+# signoff/sonzero.toml simulates (its key extracted); the blocks' own configurations keep Magic's.
+.PHONY: lean
+lean:
+	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	python3 layout/lean.py build/extracted build/lean $(BLOCKS)
 
 # picture of the drawn blocks for the documentation, committed; not part of make test
 .PHONY: layout-png
