@@ -35,14 +35,19 @@ layout-png: layout
 
 rtl: build/cal_cosim.so
 
-# vlnggen names its output after the first argument ending in .v, so with .sv
-# sources it writes a bare ".so", which we rename. ngspice exits 0 even when
-# vlnggen stops on an error, so the final mv is what fails the rule then.
+# The clock gate's model comes from the kit's Verilog library, read with -v so that only the cells
+# in use are built. Verilator ignores the cells' specify blocks, and --timescale gives our own
+# modules a time unit, as the kit's have one. vlnggen names its output after the first argument
+# ending in .v, here the kit's UDP file, and we rename it. ngspice exits 0 even when vlnggen stops
+# on an error, so the final mv is what fails the rule then.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
 build/cal_cosim.so: rtl/cal_cosim.sv rtl/cal_ctrl.sv
 	rm -rf build/vlnggen
 	mkdir -p build/vlnggen
-	cd build/vlnggen && ngspice -n vlnggen -- --top-module cal_cosim $(abspath $^)
-	mv build/vlnggen/.so $@
+	cd build/vlnggen && ngspice -n vlnggen -- --top-module cal_cosim -Wno-SPECIFYIGN --timescale 1ns/1ps \
+	  $(abspath $^) -v $(KIT_VERILOG)/sg13g2_udp.v -v $(KIT_VERILOG)/sg13g2_stdcell.v
+	mv build/vlnggen/sg13g2_udp.so $@
 
 # Every configuration, whole, in two lanes: the whole circuit on three quarters of the cores, and the
 # drawn blocks one after another on the rest, so that neither lane's long last runs leave cores idle.

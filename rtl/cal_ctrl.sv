@@ -1,21 +1,10 @@
-// Offset calibration controller for the Sonzero preamplifier.
-//
-// A rising cal_en shorts the amplifier inputs and runs a 6-bit successive
-// approximation on the trim DAC, from bit 5 down to bit 0. Each bit gets two
-// settling periods and one comparator strobe, and the bit is cleared when the
-// comparator reports the output above the reference. The final code is held
-// with done asserted, and sat flags a code pinned at either end of the range.
-//
-// With chop_en high as cal_en is taken, a second search follows with chop high
-// and the decision inverted, because the crossed choppers reverse the trim's
-// effect on the output. After done, chop toggles at every rising edge and trim
-// switches with it between the straight and the crossed code. chop_en passes
-// two flops, so chop follows it at the third rising edge after it moves.
-//
-// We never lose the straight code to a falling chop_en. A straight search then
-// ends on its own, a crossed search is dropped with done raised at once, and
-// chopping stops with chop low. A rising chop_en restarts chopping only when
-// the last calibration finished its crossed search.
+// Offset calibration controller for the Sonzero preamplifier. A rising cal_en shorts the
+// inputs and runs a 6-bit successive approximation on the trim DAC, and with chop_en high a
+// second search in the crossed phase, after which chop toggles at every clock edge with trim
+// following it between the two codes. A high pd parks short, cmp_clk and chop low with the codes
+// held, abandons a search under way with done low and no chopping until the next complete
+// calibration, and stops the clock of every flop but its own synchroniser. cal_en, chop_en and
+// pd each pass two flops, so each acts at the third rising edge after it moves.
 
 module cal_ctrl (
   input  logic       clk,
@@ -23,6 +12,7 @@ module cal_ctrl (
   input  logic       cal_en,
   input  logic       cmp,
   input  logic       chop_en,
+  input  logic       pd,
   output logic [5:0] trim,
   // The port name short is also a C++ keyword, which Verilator flags at the top level.
   /* verilator lint_off SYMRSVDWORD */
@@ -55,15 +45,50 @@ module cal_ctrl (
   logic       keep_chopped;
   logic [5:0] straight_code;
   logic [5:0] crossed_code;
+  logic [1:0] pd_sync;
+  logic       power_down;
+  logic       asleep;
+  logic       clock_enable;
+  logic       gated_clk;
 
   function automatic logic pinned(input logic [5:0] code);
     pinned = (code == 6'd0) || (code == 6'd63);
   endfunction
 
-  // cal_en synchroniser and edge detect
+  // pd synchroniser, the only flops on the free-running clock
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
+      pd_sync <= 2'b00;
+    else
+      pd_sync <= {pd_sync[0], pd};
+  end
+
+  assign power_down = pd_sync[1];
+
+  // Clock gate. The gate passes the edge that first sees power_down high, so that the sequencer
+  // parks, and opens again for the edge that first sees it low.
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n)
+      asleep <= 1'b0;
+    else
+      asleep <= power_down;
+  end
+
+  assign clock_enable = ~(power_down & asleep);
+
+  sg13g2_lgcp_1 clock_gate (
+    .CLK (clk),
+    .GATE(clock_enable),
+    .GCLK(gated_clk)
+  );
+
+  // cal_en synchroniser and edge detect. Power-down fills it with ones, so a cal_en that rose
+  // meanwhile, or is still high when the clock returns, needs a new rising edge.
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n)
       sync <= 3'b000;
+    else if (power_down)
+      sync <= 3'b111;
     else
       sync <= {sync[1:0], cal_en};
   end
@@ -71,7 +96,7 @@ module cal_ctrl (
   assign start = sync[1] & ~sync[2];
 
   // chop_en synchroniser
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n)
       chop_sync <= 2'b00;
     else
@@ -85,7 +110,7 @@ module cal_ctrl (
   assign keep_chopped = chopped & chop_mode;
 
   // Sequencer. Outside IDLE, chop high marks the crossed search.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= IDLE;
       count         <= 2'd0;
@@ -99,8 +124,17 @@ module cal_ctrl (
       chopped       <= 1'b0;
       straight_code <= MID_CODE;
       crossed_code  <= MID_CODE;
+    end else if (power_down) begin
+      // Parked with the straight code. An abandoned search leaves done low and no crossed code.
+      state   <= IDLE;
+      trim    <= straight_code;
+      short   <= 1'b0;
+      cmp_clk <= 1'b0;
+      chop    <= 1'b0;
+      if (state != IDLE)
+        chopped <= 1'b0;
     end else if (state != IDLE && chop && !chop_mode) begin
-      // Crossed search dropped, done with the straight code
+      // A low chop_en drops the crossed search, with done and the straight code at once
       state   <= IDLE;
       trim    <= straight_code;
       short   <= 1'b0;

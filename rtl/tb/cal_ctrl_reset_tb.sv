@@ -11,6 +11,7 @@ module cal_ctrl_reset_tb;
   logic       cal_en = 1'b0;
   logic       cmp = 1'bx;
   logic       chop_en = 1'bx;
+  logic       pd = 1'b0;
   logic [5:0] trim;
   logic       short;
   logic       cmp_clk;
@@ -24,6 +25,7 @@ module cal_ctrl_reset_tb;
     .cal_en (cal_en),
     .cmp    (cmp),
     .chop_en(chop_en),
+    .pd     (pd),
     .trim   (trim),
     .short  (short),
     .cmp_clk(cmp_clk),
@@ -133,6 +135,29 @@ module cal_ctrl_reset_tb;
     wait_periods(35);
     pulse_reset();
     wait_periods(5);
+
+    // power-down in the crossed search, in a reset and while chopping, pd a quarter period after
+    // an edge
+    #(PERIOD_NS / 2);
+    pulse_cal_en();
+    wait_periods(35);
+    #(PERIOD_NS / 4);
+    pd = 1'b1;
+    wait_periods(10);
+    pulse_reset();
+    wait_periods(10);
+    #(PERIOD_NS / 4);
+    pd = 1'b0;
+    wait_periods(5);
+    #(PERIOD_NS / 2);
+    pulse_cal_en();
+    wait_periods(60);
+    #(PERIOD_NS / 4);
+    pd = 1'b1;
+    wait_periods(10);
+    #(PERIOD_NS / 4);
+    pd = 1'b0;
+    wait_periods(10);
 
     $display("samples checked: %0d", samples);
     $display("reset_unknowns = %0d", unknowns);

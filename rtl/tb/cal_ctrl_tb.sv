@@ -20,14 +20,16 @@ module cal_ctrl_tb;
   localparam int STROBE_AFTER_CODE = 2;
   localparam int STROBES = 6;
 
-  // chop_en sampled at one edge reaches the sequencer two edges later
+  // chop_en and pd sampled at one edge reach the sequencer two edges later
   localparam int CHOP_EN_EDGES = 2;
+  localparam int PD_EDGES = 2;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cal_en = 1'b0;
   logic       cmp = 1'b0;
   logic       chop_en = 1'b0;
+  logic       pd = 1'b0;
   logic [5:0] trim;
   logic       short;
   logic       cmp_clk;
@@ -41,6 +43,7 @@ module cal_ctrl_tb;
     .cal_en (cal_en),
     .cmp    (cmp),
     .chop_en(chop_en),
+    .pd     (pd),
     .trim   (trim),
     .short  (short),
     .cmp_clk(cmp_clk),
@@ -55,6 +58,8 @@ module cal_ctrl_tb;
   int    searches = 0;
   int    chopped_searches = 0;
   int    dropped_searches = 0;
+  int    abandoned_searches = 0;
+  int    ignored_starts = 0;
   string case_name = "power-up";
 
   task automatic fail(input string message);
@@ -154,6 +159,18 @@ module cal_ctrl_tb;
   logic [CHOP_EN_EDGES-1:0] chop_en_history = '0;
   logic       chop_mode = 1'b0;
 
+  // pd as the sequencer sees it, and the clock gate. The gate passes the edge that first sees pd
+  // high and stops the clock until the edge that first sees it low.
+  logic [PD_EDGES-1:0] pd_history = '0;
+  logic       power_down = 1'b0;
+  logic [3:0] recent_power_down = '0;
+  bit         asleep = 0;
+  bit         gate_open = 1;
+  int         gated_edges = 0;
+  int         expected_gated_edges = 0;
+
+  always @(posedge dut.gated_clk) gated_edges++;
+
   task automatic begin_search(input int first_edge);
     searching = 1;
     chopped_search = 0;
@@ -182,6 +199,30 @@ module cal_ctrl_tb;
         sat !== held_sat || chop !== expected_chop)
       fail($sformatf("idle outputs moved: trim %0d short %b cmp_clk %b done %b sat %b chop %b",
                      trim, short, cmp_clk, done, sat, chop));
+  endtask
+
+  // In power-down short, cmp_clk and chop are low, the straight code is on the DAC and done and
+  // sat keep their values.
+  task automatic expect_parked();
+    expected_chop = 1'b0;
+    if (trim !== held_trim || short !== 1'b0 || cmp_clk !== 1'b0 || done !== held_done ||
+        sat !== held_sat || chop !== 1'b0)
+      fail($sformatf("not parked in power-down: trim %0d short %b cmp_clk %b done %b sat %b chop %b",
+                     trim, short, cmp_clk, done, sat, chop));
+  endtask
+
+  // A search under way when pd is seen is abandoned with done low and no crossed code. The
+  // straight code of a finished straight search stays, that of the last one otherwise.
+  task automatic abandon_search();
+    if (crossed_search)
+      held_trim = expected_code[5:0];
+    held_done = 1'b0;
+    held_sat = 1'b0;
+    have_crossed = 0;
+    searching = 0;
+    crossed_search = 0;
+    pending_start = -1;
+    abandoned_searches++;
   endtask
 
   task automatic check_residual(input real offset, input logic crossed);
@@ -222,6 +263,10 @@ module cal_ctrl_tb;
 
   always @(posedge chop) chop_rises++;
 
+  int short_rises = 0;
+
+  always @(posedge short) short_rises++;
+
   always @(posedge cmp_clk) begin
     strobes++;
     if (!searching || edge_count < start_edge + SHORT_EDGE)
@@ -250,6 +295,10 @@ module cal_ctrl_tb;
     have_crossed = 0;
     expected_chop = 1'b0;
     chop_en_history = '0;
+    pd_history = '0;
+    power_down = 1'b0;
+    recent_power_down = '0;
+    asleep = 0;
   end
 
   // Straight search, and the edge where it ends or hands over to the crossed search
@@ -336,20 +385,53 @@ module cal_ctrl_tb;
   always @(posedge clk) begin
     int step;
     edge_count++;
-    // chop_en as the synchroniser hands it to the sequencer at this edge
+    // pd and chop_en as the synchronisers hand them to the sequencer at this edge. chop_en is
+    // sampled on the gated clock.
     if (rst_n !== 1'b1) begin
       chop_en_history = '0;
       chop_mode = 1'b0;
+      pd_history = '0;
+      power_down = 1'b0;
+      recent_power_down = '0;
+      asleep = 0;
+      gate_open = 1;
     end else begin
-      chop_mode = chop_en_history[CHOP_EN_EDGES-1];
-      chop_en_history = {chop_en_history[CHOP_EN_EDGES-2:0], chop_en};
+      power_down = pd_history[PD_EDGES-1];
+      pd_history = {pd_history[PD_EDGES-2:0], pd};
+      gate_open = !(power_down && asleep);
+      if (gate_open) begin
+        asleep = power_down;
+        chop_mode = chop_en_history[CHOP_EN_EDGES-1];
+        chop_en_history = {chop_en_history[CHOP_EN_EDGES-2:0], chop_en};
+      end
     end
+    recent_power_down = {recent_power_down[2:0], power_down};
+    if (gate_open)
+      expected_gated_edges++;
     -> counted;
     #1;
+
+    if (gated_edges != expected_gated_edges) begin
+      fail(gate_open ? "no edge on the gated clock" : "gated clock edge in power-down");
+      expected_gated_edges = gated_edges;
+    end
+
+    // A cal_en edge counts only if the sequencer saw pd low at the edge before its first sample
+    // and at every edge up to the start, because power-down fills the synchroniser with ones.
     step = edge_count - start_edge;
+    if (searching && step <= SHORT_EDGE &&
+        (power_down || (step == SHORT_EDGE && recent_power_down != '0))) begin
+      searching = 0;
+      ignored_starts++;
+    end
+
     if (rst_n !== 1'b1)
       expect_reset_state();
-    else if (!searching || step < SHORT_EDGE)
+    else if (power_down) begin
+      if (searching)
+        abandon_search();
+      expect_parked();
+    end else if (!searching || step < SHORT_EDGE)
       expect_idle();
     else if (!crossed_search)
       check_straight(step);
@@ -585,10 +667,135 @@ module cal_ctrl_tb;
       fail("chopping without a crossed code");
   endtask
 
+  // Power-down
+
+  int pd_edge;
+  int wake_edge;
+
+  // pd moves three quarters of a period after an edge, so the sequencer first sees it at the given
+  // edge. The three quarters keep it apart from cal_en and chop_en.
+  task automatic move_pd(input logic value, input int acting_edge);
+    if (edge_count > acting_edge - PD_EDGES - 1)
+      fail($sformatf("pd cannot act at edge %0d any more", acting_edge));
+    wait_until_edge(acting_edge - PD_EDGES - 1);
+    #(0.75 * PERIOD_NS);
+    pd = value;
+  endtask
+
+  // pd seen high from the given edge until the wake edge. The gated flops must see the edge that
+  // parks them and none after it until the wake edge.
+  task automatic pulse_pd(input int acting_edge, input int periods);
+    int edges;
+    pd_edge = acting_edge;
+    wake_edge = acting_edge + periods;
+    move_pd(1'b1, pd_edge);
+    fork
+      move_pd(1'b0, wake_edge);
+      begin
+        wait_until_edge(pd_edge);
+        #2;
+        edges = gated_edges;
+        wait_until_edge(wake_edge - 1);
+        #2;
+        if (gated_edges != edges)
+          fail($sformatf("%0d gated clock edges in power-down", gated_edges - edges));
+      end
+    join
+  endtask
+
+  // No search started or finished, done and the code as given, chopping as given
+  task automatic expect_after_wake(input int earlier_searches, input int earlier_shorts,
+                                   input logic done_expected, input logic [5:0] code,
+                                   input bit chopping);
+    int earlier_rises;
+    wait_until_edge(wake_edge + 1);
+    earlier_rises = chop_rises;
+    repeat (12) @(counted);
+    #2;
+    if (searches != earlier_searches || short_rises != earlier_shorts)
+      fail("a search ran");
+    if (done !== done_expected)
+      fail($sformatf("done %b after power-down", done));
+    if (chopping) begin
+      if (chop_rises < earlier_rises + 5)
+        fail("chopping did not resume");
+    end else begin
+      if (chop_rises != earlier_rises)
+        fail("chopping without a complete calibration");
+      if (trim !== code)
+        fail($sformatf("code %0d after power-down, expected %0d", trim, code));
+    end
+  endtask
+
+  // A calibration cut by pd, seen at the given edge counted from the first edge after cal_en rises
+  task automatic pd_in_search(input string name, input real crossing, input real crossed_crossing,
+                              input int acting_edge, input logic [5:0] held_code);
+    int earlier_searches;
+    int earlier_abandoned;
+    case_name = name;
+    set_offsets(crossing, crossed_crossing);
+    earlier_searches = searches;
+    earlier_abandoned = abandoned_searches;
+    raise_cal_en(2);
+    pulse_pd(first_edge + acting_edge, 8);
+    if (abandoned_searches != earlier_abandoned + 1)
+      fail("search not abandoned");
+    expect_after_wake(earlier_searches, short_rises, 1'b0, held_code, 0);
+  endtask
+
+  // Chopping across power-down, with the given phase on the DAC at the edge that sees pd. The
+  // first edge that sees pd low again raises chop with the crossed code.
+  task automatic pd_while_chopping(input string phase, input real crossing,
+                                   input real crossed_crossing, input logic chop_before);
+    logic [5:0] straight;
+    logic [5:0] crossed;
+    calibrate_chopped({"chopped search before pd while chopping, ", phase}, crossing,
+                      crossed_crossing);
+    case_name = {"pd while chopping, ", phase};
+    @(posedge chop);
+    pulse_pd(edge_count + (chop_before ? 5 : 6), 10);
+    if (chop !== 1'b0 || done !== 1'b1)
+      fail($sformatf("not parked: chop %b done %b", chop, done));
+    expect_code("parked", trim, crossing);
+    wait_until_edge(wake_edge);
+    #2;
+    if (chop !== 1'b1)
+      fail("chopping did not resume at the first edge that sees pd low");
+    expect_code("crossed at the wake edge", trim, crossed_crossing);
+    codes_on_dac(straight, crossed);
+    expect_code("straight", straight, crossing);
+    expect_code("crossed", crossed, crossed_crossing);
+  endtask
+
+  // A cal_en rising half a period after the given edge, beside pd seen from the acting edge for the
+  // given periods; the searches that must start and those that must end
+  task automatic cal_en_beside_pd(input string name, input int cal_en_edge, input int width,
+                                  input int acting_edge, input int periods, input int started,
+                                  input int completed);
+    int earlier_shorts;
+    int earlier_searches;
+    case_name = name;
+    earlier_shorts = short_rises;
+    earlier_searches = searches;
+    fork
+      pulse_pd(acting_edge, periods);
+      begin
+        wait_until_edge(cal_en_edge - 1);
+        raise_cal_en(width);
+      end
+    join
+    wait_until_edge((completed > 0 ? first_edge + DONE_EDGE : wake_edge) + 5);
+    if (short_rises != earlier_shorts + started || searches != earlier_searches + completed)
+      fail($sformatf("%0d searches started and %0d ended, expected %0d and %0d",
+                     short_rises - earlier_shorts, searches - earlier_searches, started, completed));
+  endtask
+
   real boundaries[] = '{0.5, 1.5, 3.5, 7.5, 15.5, 31.5, 47.5, 55.5, 62.5};
 
   int         rises;
   int         earlier;
+  logic [5:0] straight_code;
+  logic [5:0] crossed_code;
 
   initial begin
     // reset across two rising edges
@@ -761,6 +968,147 @@ module cal_ctrl_tb;
       fail("crossed search resumed after reset");
     calibrate_chopped("chopped search after a reset in the crossed search", 52.4, 6.6);
 
+    // pd in idle, in the straight search, at its last edge and at the edge after it
+    set_chop_en(1'b0);
+    repeat (3) @(counted);
+    calibrate("straight search before power-down", 21.3);
+    case_name = "pd in idle";
+    earlier = searches;
+    pulse_pd(edge_count + 5, 20);
+    expect_after_wake(earlier, short_rises, 1'b1, 6'd21, 0);
+    calibrate("search after power-down in idle", 40.7);
+    pd_in_search("pd in the straight search", 9.6, 30.0, 12, 6'd41);
+    pd_in_search("pd at the last edge of the straight search", 9.6, 30.0, DONE_EDGE, 6'd41);
+    case_name = "pd at the edge after the straight search";
+    earlier = searches;
+    raise_cal_en(2);
+    pulse_pd(first_edge + DONE_EDGE + 1, 8);
+    expect_after_wake(earlier + 1, short_rises, 1'b1, 6'd10, 0);
+
+    // a pd pulse shorter than a period, seen at one edge
+    case_name = "pd for half a period in the straight search";
+    offset_mv = offset_for_crossing(52.2, 1'b0);
+    earlier = abandoned_searches;
+    raise_cal_en(2);
+    move_pd(1'b1, first_edge + 10);
+    #(0.5 * PERIOD_NS);
+    pd = 1'b0;
+    wait_until_edge(first_edge + 15);
+    if (abandoned_searches != earlier + 1 || done !== 1'b0 || trim !== 6'd10)
+      fail($sformatf("search not abandoned: done %b trim %0d", done, trim));
+    calibrate("search after half a period of pd", 52.2);
+
+    // cal_en beside pd: in power-down, held across the wake edge, rising with pd, a period before
+    // and after it, and on either side of the wake edge
+    cal_en_beside_pd("cal_en while pd is high", edge_count + 10, 2, edge_count + 5, 15, 0, 0);
+    cal_en_beside_pd("cal_en rising in power-down, high after it", edge_count + 10, 14,
+                     edge_count + 5, 12, 0, 0);
+    cal_en_beside_pd("cal_en and pd rising together", edge_count + 7, 2, edge_count + 10, 10, 0, 0);
+    cal_en_beside_pd("cal_en rising a period before pd", edge_count + 6, 2, edge_count + 10, 10, 1,
+                     0);
+    cal_en_beside_pd("cal_en rising a period after pd", edge_count + 8, 2, edge_count + 10, 10, 0, 0);
+    cal_en_beside_pd("cal_en rising after pd falls, before the wake edge", edge_count + 18, 2,
+                     edge_count + 10, 10, 0, 0);
+    cal_en_beside_pd("cal_en rising after the wake edge", edge_count + 20, 2, edge_count + 10, 10,
+                     1, 1);
+    if (trim !== 6'd52)
+      fail($sformatf("code %0d after the search that followed the wake edge", trim));
+
+    // pd with rst_n: a reset in power-down, pd rising and falling while rst_n is low
+    case_name = "reset in power-down";
+    pd_edge = edge_count + 4;
+    move_pd(1'b1, pd_edge);
+    wait_until_edge(pd_edge + 5);
+    pulse_reset();
+    repeat (6) @(counted);
+    earlier = gated_edges;
+    repeat (10) @(counted);
+    if (gated_edges != earlier || trim !== RESET_CODE || done !== 1'b0)
+      fail($sformatf("not parked after the reset: trim %0d done %b", trim, done));
+    case_name = "pd falling in reset";
+    #(0.3 * PERIOD_NS);
+    rst_n = 1'b0;
+    @(counted);
+    #(0.4 * PERIOD_NS);
+    pd = 1'b0;
+    @(counted);
+    #(0.5 * PERIOD_NS);
+    rst_n = 1'b1;
+    calibrate("search after pd fell in reset", 33.3);
+    case_name = "pd rising in reset";
+    @(counted);
+    #(0.3 * PERIOD_NS);
+    rst_n = 1'b0;
+    @(counted);
+    #(0.4 * PERIOD_NS);
+    pd = 1'b1;
+    @(counted);
+    #(0.5 * PERIOD_NS);
+    rst_n = 1'b1;
+    repeat (5) @(counted);
+    earlier = gated_edges;
+    repeat (10) @(counted);
+    if (gated_edges != earlier || trim !== RESET_CODE || done !== 1'b0)
+      fail($sformatf("not parked after the reset: trim %0d done %b", trim, done));
+    wake_edge = edge_count + 4;
+    move_pd(1'b0, wake_edge);
+    wait_until_edge(wake_edge);
+    calibrate("search after pd rose in reset", 33.3);
+
+    // pd while chopping, with each code on the DAC
+    set_chop_en(1'b1);
+    pd_while_chopping("crossed code on the DAC", 29.7, 35.2, 1'b1);
+    pd_while_chopping("straight code on the DAC", 50.2, 11.6, 1'b0);
+
+    // pd in the straight search of a chopped calibration with a crossed code from before
+    calibrate_chopped("chopped search before pd in the straight search", 25.4, 38.2);
+    pd_in_search("pd in the straight search of a chopped calibration", 7.3, 55.1, 15, 6'd25);
+    calibrate_chopped("chopped search after pd in the straight search", 7.3, 55.1);
+    codes_on_dac(straight_code, crossed_code);
+    expect_code("straight", straight_code, 7.3);
+    expect_code("crossed", crossed_code, 55.1);
+
+    // pd in the crossed search after a reset, which left 32 as the crossed code: no chopping with
+    // the new straight code until a complete calibration
+    case_name = "reset before pd in the crossed search";
+    pulse_reset();
+    repeat (3) @(counted);
+    pd_in_search("pd in the crossed search after a reset", 12.2, 50.3, CHOP_EDGE + 10, 6'd12);
+    calibrate_chopped("chopped search after pd in the crossed search", 12.2, 50.3);
+    codes_on_dac(straight_code, crossed_code);
+    expect_code("straight", straight_code, 12.2);
+    expect_code("crossed", crossed_code, 50.3);
+
+    // pd at the edges where the crossed search starts and ends
+    pd_in_search("pd at the edge that ends the straight search", 44.4, 18.9, CHOP_EDGE, 6'd12);
+    pd_in_search("pd at the first edge of the crossed search", 44.4, 18.9, CHOP_EDGE + 1, 6'd44);
+    pd_in_search("pd at the last edge of the crossed search", 27.7, 18.9, CHOPPED_DONE_EDGE, 6'd28);
+    case_name = "pd at the edge after both searches";
+    earlier = searches;
+    raise_cal_en(2);
+    pulse_pd(first_edge + CHOPPED_DONE_EDGE + 1, 8);
+    expect_after_wake(earlier + 1, short_rises, 1'b1, 6'd28, 1);
+
+    // chop_en falling in power-down: it acts at the third edge of the gated clock
+    calibrate_chopped("chopped search before chop_en falls in power-down", 31.1, 36.6);
+    case_name = "chop_en falling in power-down";
+    fork
+      pulse_pd(edge_count + 4, 12);
+      begin
+        wait_until_edge(edge_count + 8);
+        set_chop_en(1'b0);
+      end
+    join
+    wait_until_edge(wake_edge + 6);
+    if (chop !== 1'b0 || trim !== 6'd31 || done !== 1'b1)
+      fail($sformatf("chopping did not stop: chop %b trim %0d done %b", chop, trim, done));
+    case_name = "chop_en rising after power-down";
+    rises = chop_rises;
+    set_chop_en(1'b1);
+    repeat (8) @(counted);
+    if (chop_rises < rises + 2)
+      fail("chopping did not resume");
+
     // back to straight-only calibration
     set_chop_en(1'b0);
     repeat (3) @(counted);
@@ -768,6 +1116,8 @@ module cal_ctrl_tb;
 
     $display("searches checked: %0d (%0d with both codes, %0d crossed searches dropped)",
              searches, chopped_searches, dropped_searches);
+    $display("searches abandoned in power-down: %0d, cal_en edges ignored for pd: %0d",
+             abandoned_searches, ignored_starts);
     $display("failures = %0d", failures);
     $finish;
   end
