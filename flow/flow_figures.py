@@ -1,4 +1,4 @@
-"""Slack and routing violations of one stock-flow run of cal_ctrl, read from its reports."""
+"""Slack, routing violations and standby power of one stock-flow run of cal_ctrl, from its reports."""
 
 import json
 import re
@@ -9,9 +9,13 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "cal_ctrl"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+POWER_CORNERS = ("slow", "fast", "typ")
 
 # the flow's worst slack and the one-corner reports are rounded differently
 AGREEMENT_NS = 0.01
+
+# report_power prints three significant digits, so its groups add up to the total within this share
+POWER_ROUNDING = 0.02
 
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
@@ -67,6 +71,34 @@ def read_route_violations(log_path):
     return int(counts[-1])
 
 
+def read_standby_na(path, corner):
+    """Total power of a report_power run over the supply on its first line, in nA."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    header = re.fullmatch(rf"corner (\w+) supply ({NUMBER}) V", lines[0]) if lines else None
+    if not header or header.group(1) != corner:
+        raise ReportError(f"{path}: no supply line for corner {corner}")
+    volts = float(header.group(2))
+    if volts <= 0:
+        raise ReportError(f"{path}: supply of {volts} V")
+
+    totals = [line for line in lines if line.split()[0] == "Total"]
+    if len(totals) != 1:
+        raise ReportError(f"{path}: {len(totals)} Total rows")
+    match = re.fullmatch(rf"Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%",
+                         totals[0])
+    if not match:
+        raise ReportError(f"{path}: unreadable Total row '{totals[0]}'")
+    internal, switching, leakage, total = (float(value) for value in match.groups())
+    if min(internal, switching, leakage) < 0 or total <= 0:
+        raise ReportError(f"{path}: negative or zero power in '{totals[0]}'")
+    if abs(internal + switching + leakage - total) > POWER_ROUNDING * total:
+        raise ReportError(f"{path}: the groups of '{totals[0]}' do not add up to the total")
+    return total / volts * 1e9
+
+
 def figures(work_home):
     run = (PLATFORM, DESIGN, "base")
     logs = Path(work_home, "logs", *run)
@@ -102,6 +134,12 @@ def figures(work_home):
     result["setup_slack_ns"] = worst["setup"]
     result["hold_slack_ns"] = worst["hold"]
     result["route_violations"] = violations
+
+    standby = {corner: read_standby_na(reports / f"6_standby_{corner}.rpt", corner)
+               for corner in POWER_CORNERS}
+    for corner in POWER_CORNERS:
+        result[f"logic_standby_{corner}_na"] = standby[corner]
+    result["logic_standby_na"] = max(standby.values())
     return result
 
 

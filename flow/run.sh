@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Stock OpenROAD flow on cal_ctrl at its slow and fast corners, then slack and routing violations
+# Stock OpenROAD flow on cal_ctrl at its slow and fast corners, then slack, routing violations and
+# standby power
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -22,6 +23,13 @@ fi
 # make run pipes through tee and so keeps no exit status; the parser checks the report instead
 if ! "${flow[@]}" run RUN_SCRIPT="$PWD/flow/corner_slack.tcl" >> "$log" 2>&1; then
   echo "Error: the corner report failed, see $log"
+  exit 1
+fi
+
+# The power report adds the kit's typical Liberty as a third corner, closer to the IP's own range
+# than the two corners that the flow times at.
+if ! "${flow[@]}" run RUN_SCRIPT="$PWD/flow/standby_power.tcl" CORNERS="slow fast typ" >> "$log" 2>&1; then
+  echo "Error: the power report failed, see $log"
   exit 1
 fi
 echo "flow run took $((SECONDS - start)) s"

@@ -135,3 +135,59 @@ def test_command_exits_non_zero_on_a_bad_run(run, capsys):
     logs(run).joinpath("6_report.json").write_text("{")
     assert flow_figures.main(["flow_figures.py", str(run)]) == 1
     assert "setup_slack_ns" not in capsys.readouterr().out
+
+
+def write_standby(run, corner, text):
+    reports(run).joinpath(f"6_standby_{corner}.rpt").write_text(text)
+
+
+def standby_report(corner, volts, internal, switching, leakage, total):
+    return (
+        f"corner {corner} supply {volts} V\n"
+        "Group                  Internal  Switching    Leakage      Total\n"
+        "                          Power      Power      Power      Power (Watts)\n"
+        "----------------------------------------------------------------\n"
+        f"Total                  {internal}   {switching}   {leakage}   {total} 100.0%\n"
+    )
+
+
+def test_recorded_standby():
+    result = flow_figures.figures(RUN)
+    # 2.68e-07 W at 1.08 V, 1.81e-07 W at 1.32 V, 1.13e-07 W at 1.2 V
+    assert result["logic_standby_slow_na"] == pytest.approx(248.15, rel=1e-3)
+    assert result["logic_standby_fast_na"] == pytest.approx(137.12, rel=1e-3)
+    assert result["logic_standby_typ_na"] == pytest.approx(94.17, rel=1e-3)
+    assert result["logic_standby_na"] == pytest.approx(248.15, rel=1e-3)
+
+
+# 200 nA at one corner, 92.6 or 75.8 nA at the other, 94.2 nA at typ
+@pytest.mark.parametrize("slow, fast", [("1.00e-07", "2.64e-07"), ("2.16e-07", "1.00e-07")])
+def test_standby_is_the_worst_corner(run, slow, fast):
+    write_standby(run, "slow", standby_report("slow", 1.08, "0.00e+00", "0.00e+00", slow, slow))
+    write_standby(run, "fast", standby_report("fast", 1.32, "0.00e+00", "0.00e+00", fast, fast))
+    assert flow_figures.figures(run)["logic_standby_na"] == pytest.approx(200.0, rel=1e-3)
+
+
+def test_missing_standby_report(run):
+    reports(run).joinpath("6_standby_typ.rpt").unlink()
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.figures(run)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        standby_report("slow", 1.08, "3.51e-08", "5.80e-09", "2.49e-07", "nan"),
+        standby_report("slow", 1.08, "3.51e-08", "5.80e-09", "2.49e-07", "-2.90e-07"),
+        standby_report("slow", 1.08, "3.51e-08", "5.80e-09", "2.49e-07", "5.80e-07"),
+        standby_report("slow", 0, "3.51e-08", "5.80e-09", "2.49e-07", "2.90e-07"),
+        standby_report("fast", 1.32, "3.51e-08", "5.80e-09", "2.49e-07", "2.90e-07"),
+        standby_report("slow", 1.08, "3.51e-08", "5.80e-09", "2.49e-07", "2.90e-07").split("\n", 1)[1],
+        "corner slow supply 1.08 V\n",
+    ],
+    ids=["nan", "negative", "not_the_sum", "no_supply", "other_corner", "no_supply_line", "no_total"],
+)
+def test_garbled_standby_report(run, text):
+    write_standby(run, "slow", text)
+    with pytest.raises(flow_figures.ReportError):
+        flow_figures.figures(run)
