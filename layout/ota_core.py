@@ -392,17 +392,20 @@ def build():
     # ----- load tracks and their risers to the choppers
     xl0, xl1 = loads["rows"]["L1"][0].x1, loads["rows"]["L1"][2].x0
     x_sy, x_sx = r3[1], r4[1]
+    # Long load fingers give a wide left dummy, which can reach past the chopper row's la exit, so the
+    # la and lb tracks run on over the dummy (Metal1 only) to meet their risers.
+    x_from = {net: min(xl0, exits[net][0]) for net in ("la", "lb")}
     for row in ("L1", "L2"):
         tr = loads["tracks"][row]
         for net in ("la", "lb", "sy", "sx"):
-            hwire("Metal2", xl0, xl1, tr[net])
+            hwire("Metal2", x_from.get(net, xl0), xl1, tr[net])
         for net in ("la", "lb"):
             via(exits[net][0], tr[net], 2, 3)
         via(x_sy, tr["sy"], 2, 3)
         via(x_sx, tr["sx"], 2, 3)
     low = min(loads["tracks"]["L2"][net] for net in ("la", "lb"))
     for net in ("la", "lb"):
-        assert xl0 < exits[net][0] < xl1
+        assert loads["rows"]["L1"][0].x0 < exits[net][0] < xl1
         vwire("Metal3", exits[net][0], low, exits[net][1])
     x_a, y_a = exits["a"]
     assert loads["xs"][0] < x_a < loads["xs"][1]

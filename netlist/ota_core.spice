@@ -31,15 +31,17 @@ xs3b lb straight x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xc3a la crossed x vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc3b lb crossed a vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* mirror load, 1200 um2 each so the doublet sits far below crossover
-* rppd degeneration of about 42 kOhm (gm3 Rd near 5 at tt) cuts the load flicker and lifts a to the level
-* of x (x - a from -4 to +13 mV at the four corners of the specification, +58 mV at slow_mos_fast_passives),
-* which sets the term that chopping leaves and the charge the drains carry across at each chop edge.
-* At 91 um the spread was centred, but CH2's switch at trim_a came near cut-off at slow_cold and PSRR fell to 62 dB.
-xm3 la a sy vss sg13_lv_nmos w=200u l=6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xm4 lb a sx vss sg13_lv_nmos w=200u l=6u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xr3 sy vss vss rppd w=0.5u l=80u b=0
-xr4 sx vss vss rppd w=0.5u l=80u b=0
+* mirror load, 1200 um2 each so the doublet sits well below crossover
+* W/L of 5.3 keeps the loads' vgs, which is also their drain voltage, near 5 UT at ff and 70 C. At W/L 33 it
+* fell to 3.5 UT there, xm4 left saturation with slow rppd at 1.08 V, and a held code drifted by 0.45 mV.
+* rppd degeneration of about 26 kOhm (gm3 Rd near 2.2 at tt) cuts the load flicker and sets a near x
+* (x - a from +6 to +30 mV at the four corners of the specification, +60 mV at slow_mos_fast_passives and
+* -21 mV at fast_cold_lv), which sets the term that chopping leaves and the charge the drains carry across
+* at each chop edge. Keep a from rising at slow_cold, where CH2's switch at trim_a nears cut-off.
+xm3 la a sy vss sg13_lv_nmos w=80u l=15u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xm4 lb a sx vss sg13_lv_nmos w=80u l=15u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+xr3 sy vss vss rppd w=0.5u l=50u b=0
+xr4 sx vss vss rppd w=0.5u l=50u b=0
 
 * The trim ports are the pair's drains, so the trim current is chopped with the offset it cancels.
 * Straight, current into trim_a raises out and current into trim_b lowers it; crossed, the reverse.
