@@ -7,8 +7,8 @@ Sonzero bias currents at the loop bench's operating point
 
 vsup vdd 0 {vdd}
 iref vdd iref 5u
-xbias iref vbp vdd 0 bias
-xdac vbp 0 0 0 0 0 vdd 0 trim_a trim_b vdd 0 trim_dac
+xbias iref vbp vdd 0 0 bias
+xdac vbp 0 0 0 0 0 vdd 0 trim_a trim_b vdd 0 0 trim_dac
 
 * unity feedback at 0.3 V behind the bridge's 5 kOhm, 2 pF sampler
 vcm cm 0 0.3

@@ -31,7 +31,7 @@ rrst rst_src rst_n 1k
 rcal cal_src cal_en 1k
 
 * straight mode, chop_en low
-xdut vdd 0 iref sig ref out clk rst_n cal_en done sat 0 sonzero
+xdut vdd 0 iref sig ref out clk rst_n cal_en done sat 0 0 sonzero
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 cdone done 0 10f
 csat sat 0 10f

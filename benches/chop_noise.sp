@@ -25,7 +25,7 @@ vin sig mid dc 0 ac 1
 
 * mid code 32, signal mode, comparator idle, choppers straight
 vcode5 trim5 0 {vdd}
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 sonzero_analog
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control

@@ -33,7 +33,7 @@ rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rcal cal_src cal_en 1k
 
-xdut vdd 0 iref sig ref out clk rst_n cal_en done sat chop_en sonzero
+xdut vdd 0 iref sig ref out clk rst_n cal_en done sat chop_en 0 sonzero
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 cdone done 0 10f
 csat sat 0 10f

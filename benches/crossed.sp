@@ -26,7 +26,7 @@ vin sig mid pwl(0 0 40u 0 40.01u 1m)
 * mid code 32, signal mode, comparator idle, choppers crossed from 10 us
 vcode5 trim5 0 {vdd}
 vchop chop 0 pwl(0 0 10u 0 10.01u {vdd})
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp chop sonzero_analog
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp chop 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 * A transient from the straight operating point: with chop held high ngspice found no operating

@@ -26,7 +26,7 @@ vin sig mid sin(0 {tone_amplitude} {tone_frequency})
 
 * mid code 32, signal mode, comparator idle
 vcode5 trim5 0 {vdd}
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp chop sonzero_analog
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp chop 0 sonzero_analog
 
 * the phases come from benches/chop_phases.spice, chop is only tied
 vchop chop 0 0

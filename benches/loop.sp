@@ -6,10 +6,10 @@ Sonzero OTA loop gain in unity feedback, unbroken double-injection probe
 
 vsup vdd 0 {vdd}
 iref vdd iref 5u
-xbias iref vbp vdd 0 bias
+xbias iref vbp vdd 0 0 bias
 
 * trim DAC at mid code loads the first stage as in the product
-xdac vbp 0 0 0 0 0 vdd 0 trim_a trim_b vdd 0 trim_dac
+xdac vbp 0 0 0 0 0 vdd 0 trim_a trim_b vdd 0 0 trim_dac
 
 * 0.3 V common mode behind the bridge's 5 kOhm
 vcm cm 0 0.3

@@ -29,7 +29,7 @@ vb3 trim3 0 0
 vb4 trim4 0 0
 vb5 trim5 0 0
 vshort short 0 0
-xdut vdd 0 iref sig ref out trim0 trim1 trim2 trim3 trim4 trim5 short 0 cmp 0 sonzero_analog
+xdut vdd 0 iref sig ref out trim0 trim1 trim2 trim3 trim4 trim5 short 0 cmp 0 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 * temperature sensor for the control section

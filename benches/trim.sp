@@ -7,7 +7,7 @@ Sonzero trim DAC through the OTA in unity feedback, all 64 codes, search residua
 
 vsup vdd 0 {vdd}
 iref vdd iref 5u
-xbias iref vbp vdd 0 bias
+xbias iref vbp vdd 0 0 bias
 
 * The six bits count up once every 5 us, so one transient walks the 64 codes, each settling from
 * the last through the circuit's own capacitances. A DC sweep over the codes needed gmin stepping
@@ -33,7 +33,7 @@ vb4 b4 d4 dc 0 pulse(0 {vdd} 80u 50n 50n 79.95u 160u)
 vb5 b5 d5 dc 0 pulse(0 {vdd} 160u 50n 50n 159.95u 320u)
 vshort dshort 0 0
 xbufshort short dshort vdd 0 sg13g2_buf_1
-xdac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd 0 trim_dac
+xdac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd 0 0 trim_dac
 
 * unity feedback at 0.3 V, so out reads the input-referred offset directly
 * vknown is a known input offset for the residual check, zero elsewhere

@@ -1,15 +1,17 @@
 """Layout of the bias mirror, drawn with the kit's PCells from the sizes in netlist/bias.spice."""
 import os
 
-from draw import Mos, dummy_strap, gate_bus, hwire, label, ntap, ptap, read_devices, rect, ring, strip_to, via, vwire
+from draw import Mos, dummy_strap, gate_bus, hwire, label, ntap, ptap, read_devices, rect, ring, snap, strip_to, via, vwire
 import draw
 
 DEV = read_devices(os.path.join(draw.ROOT, "netlist", "bias.spice"), "bias")
 draw.begin("bias")
 
-NETS = {"xb4": ["iref", "iref", "nref", "vss"], "xb1": ["nref", "nref", "vss", "vss"],
-        "xb5": ["vbp", "iref", "nout", "vss"], "xb2": ["nout", "nref", "vss", "vss"],
-        "xb3": ["vbp", "vbp", "vdd", "vdd"]}
+NETS = {"xb4": ["irefi", "irefi", "nref", "vss"], "xb1": ["nref", "nref", "vss", "vss"],
+        "xb5": ["vbp", "irefi", "nout", "vss"], "xb2": ["nout", "nref", "vss", "vss"],
+        "xb3": ["vbp", "vbp", "vdd", "vdd"],
+        "xpd_p": ["pdn", "pd", "vdd", "vdd"], "xpd_n": ["pdn", "pd", "vss", "vss"],
+        "xsw": ["irefi", "pd", "iref", "vdd"], "xpu": ["vbp", "pdn", "vdd", "vdd"]}
 GAP = 0.8         # between separate actives in a row
 VSS_LO = 0.39     # centre of the bottom ring's Metal1
 
@@ -22,6 +24,8 @@ def check():
         size = lambda d: (DEV[d]["w"], DEV[d]["l"], DEV[d]["ng"])
         assert size(a) == size(b), f"{a} and {b} are drawn as a matched pair and need the same w, l and ng"
     assert DEV["xb1"]["l"] == DEV["xb4"]["l"], "the cascode row stands on the mirror row's finger pitch: one l for both"
+    for name in ("xpd_p", "xpd_n", "xsw", "xpu"):
+        assert DEV[name]["ng"] == 1, f"{name}: the power-down devices are drawn as single fingers"
 
 
 def finger_owner(k):
@@ -86,7 +90,14 @@ def build():
     b4, b5, cascode_dummies, bus_c = cascode_row(x0, y_cascode, H - VSS_LO)
     x_pmos = max(mirror_dummies[1].x1, cascode_dummies[1].x1) + 2.4
     b3 = Mos("pmos", d3["w"], d3["l"], d3["ng"], x_pmos, y_pmos)
-    W = b3.x1 + 0.31 + 1.4 + 0.78
+    # power-down row beside xb3, bottoms aligned: pull-up, inverter and reference switch in the
+    # well, the inverter's NMOS outside it
+    pu = Mos("pmos", DEV["xpu"]["w"], DEV["xpu"]["l"], 1, b3.x1 + 1.2, y_pmos)
+    pdp = Mos("pmos", DEV["xpd_p"]["w"], DEV["xpd_p"]["l"], 1, pu.x1 + 1.4, y_pmos)
+    sw = Mos("pmos", DEV["xsw"]["w"], DEV["xsw"]["l"], 1, pdp.x1 + 1.4, y_pmos)
+    well_right = sw.x1 + 0.44
+    pdn = Mos("nmos", DEV["xpd_n"]["w"], DEV["xpd_n"]["l"], 1, well_right + 1.2, y_pmos)
+    W = pdn.x1 + 0.31 + 1.4 + 0.78
 
     # vss ring
     ring(W, H)
@@ -114,12 +125,9 @@ def build():
     hwire("Metal2", x_nout, sources5[0], y_jog)
     vwire("Metal2", sources5[0], y_jog, y_high)
 
-    # iref on the cascodes' gate bus
-    label("iref", "Metal1", (b4.gates[0][0] + b5.gates[-1][1]) / 2, bus_c, 0.2)
-
     # xb3: sources up to the n-well tie, drain down to its gate bus
-    tie = ntap(b3.x0 - 0.2, b3.x1 + 0.2, top_pmos + 0.6)
-    rect("NWell", b3.x0 - 0.44, y_pmos - 0.75, b3.x1 + 0.44, top_pmos + 0.6 + 1.24)
+    tie = ntap(b3.x0 - 0.2, well_right - 0.24, top_pmos + 0.6)
+    rect("NWell", b3.x0 - 0.44, y_pmos - 0.75, well_right, top_pmos + 0.6 + 1.24)
     for s in b3.strips[0::2]:
         strip_to(b3, s, tie)
     bus_p = gate_bus(b3, -1, b3.strips[1::2])
@@ -137,6 +145,55 @@ def build():
         via(s, y_vbp, 1, 2)
     hwire("Metal2", min(drains5), max(drains3), y_vbp)
     label("vbp", "Metal2", (cascode_dummies[1].x1 + b3.x0) / 2, y_vbp)
+
+    # power-down row: sources of the pull-up and the inverter up to the tie, gates below
+    for dev in (pu, pdp):
+        strip_to(dev, dev.strips[0], tie)
+    bus_pu = gate_bus(pu, -1)
+    bus_pd = gate_bus(pdp, -1)
+    gate_bus(sw, -1)
+    gate_bus(pdn, -1)
+
+    # vbp on to the pull-up's drain
+    strip_to(pu, pu.strips[1], y_vbp)
+    via(pu.strips[1], y_vbp, 1, 2)
+    hwire("Metal2", max(drains3), pu.strips[1], y_vbp)
+
+    # pd: one Metal1 line under the inverter, the switch and the NMOS
+    rect("Metal1", pdp.gates[0][0], bus_pd - 0.11, pdn.gates[0][1], bus_pd + 0.11)
+    label("pd", "Metal1", (well_right + pdn.x0) / 2, bus_pd, 0.2)
+
+    # pdn: the inverter's drains and the pull-up's gate on Metal2 above the gate lines
+    y_pdn = y_pmos + 2.0
+    x_pu_gate = snap(sum(pu.gates[0]) / 2)
+    rect("Metal1", x_pu_gate - 0.3, bus_pu - 0.11, x_pu_gate + 0.3, bus_pu + 0.11)
+    via(x_pu_gate, bus_pu, 1, 2)
+    vwire("Metal2", x_pu_gate, bus_pu, y_pdn)
+    for dev, strip in ((pdp, pdp.strips[1]), (pdn, pdn.strips[0])):
+        y_mid = y_pmos + (dev.y1 - dev.y0) / 2
+        via(strip, y_mid, 1, 2)
+        vwire("Metal2", strip, y_mid, y_pdn)
+    hwire("Metal2", x_pu_gate, pdn.strips[0], y_pdn)
+
+    # the NMOS's source over Metal2 down to the ring
+    y_mid = y_pmos + (pdn.y1 - pdn.y0) / 2
+    x_down = snap(pdn.strips[1] + 0.8)
+    via(pdn.strips[1], y_mid, 1, 2)
+    hwire("Metal2", pdn.strips[1], x_down, y_mid)
+    vwire("Metal2", x_down, VSS_LO, y_mid)
+    via(x_down, VSS_LO, 1, 2)
+
+    # iref on the switch's source; irefi from its drain over the block on Metal3 to the cascodes' gate bus
+    y_ref = y_pmos + DEV["xsw"]["w"] * 0.25
+    via(sw.strips[1], y_ref, 1, 3)
+    rect("Metal3", sw.strips[1] - 0.2, y_ref - 0.3, sw.strips[1] + 0.2, y_ref + 0.3)
+    label("iref", "Metal3", sw.strips[1], y_ref)
+    y_in = y_pmos + DEV["xsw"]["w"] * 0.75
+    via(sw.strips[0], y_in, 1, 3)
+    x_bus = snap((b4.gates[0][0] + b5.gates[-1][1]) / 2)
+    vwire("Metal3", sw.strips[0], y_in, bus_c)
+    hwire("Metal3", x_bus, sw.strips[0], bus_c)
+    via(x_bus, bus_c, 1, 3, bottom_pad=False)
     return W, H
 
 

@@ -65,6 +65,11 @@ VBT = nodes(MOC)[0]
 assert nodes(MC)[1] == NC and nodes(MOC)[1] == NC and nodes(MR)[0] == NC, "xmc, xmoc and xmr must share nc"
 assert nodes(MR)[2] == VDD, "xmr's source must be vdd"
 
+# wake-up kick: one MIM from vbt (top plate) to pd (bottom plate)
+KICKS = [name for name, d in DEV.items() if d["model"] == "cap_cmim"]
+assert len(KICKS) == 1, f"the floorplan has room for one MIM, the netlist has {KICKS}"
+KICK = KICKS[0]
+
 DIVIDER_IN = named(r"xmn\d+")
 DIVIDER_OUT = named(r"xmo\d+")
 assert DIVIDER_IN and DIVIDER_OUT, "the divider needs diodes xmn* and outputs xmo*"
@@ -86,6 +91,7 @@ GROUPS = {}
 for name in sorted(UNITS, key=natural):
     GROUPS.setdefault(nodes(name)[0], []).append(name)
 assert VBT in GROUPS, "no unit diodes"
+assert nodes(KICK) == [VBT, "pd"], f"{KICK} must read {VBT} pd, top plate first"
 
 # steering cells, one for each unit drain net except vbt: inverter, then the switch gated by its
 # output (inverted) and the switch gated by its input (direct)
@@ -103,7 +109,7 @@ CELLS = []
 for net in GROUPS:
     if net == VBT:
         continue
-    switches = [name for name, d in DEV.items() if name not in UNITS and d["nodes"][2] == net]
+    switches = [name for name, d in DEV.items() if name not in UNITS and d["nodes"][2:3] == [net]]
     assert len(switches) == 2, f"{net} needs exactly two switches, found {switches}"
     inverted = [s for s in switches if nodes(s)[1] in INVERTERS]
     assert len(inverted) == 1, f"{net}: exactly one switch must be driven by an inverter"
@@ -477,6 +483,26 @@ def build():
     vwire("Metal3", x_vbt, y_vbt, y_bus[VBT])
     via(x_vbt, y_bus[VBT], 2, 3)
     taps[VBT].append(x_vbt)
+    # the kick MIM beside the divider, under the tie strip; top plate up to the vbt bus on Metal3,
+    # bottom plate out to the pd port on Metal5
+    cap = DEV[KICK]
+    x_mim, y_mim = snap(ref["x1"] + 2.0), 1.6
+    box = (x_mim, y_mim, x_mim + cap["w"] + 1.2, y_mim + cap["l"] + 1.2)
+    assert box[3] < y_pt - 0.6 and box[2] < W - 3.0, f"{KICK} does not fit beside the divider"
+    pcell("cmim", {"w": um(cap["w"]), "l": um(cap["l"])}, x_mim + 0.6, y_mim + 0.6)
+    drawn.add(KICK)
+    x_top = snap(box[2] + 1.2)
+    y_plate = snap((box[1] + box[3]) / 2)
+    rect("TopMetal1", box[2] - 4.0, y_plate - 0.82, x_top + 0.82, y_plate + 0.82)
+    rect("TopVia1", x_top - 0.21, y_plate - 0.21, x_top + 0.21, y_plate + 0.21)
+    rect("Metal5", x_top - 0.5, y_plate - 0.5, x_top + 0.5, y_plate + 0.5)
+    via(x_top, y_plate, 3, 5)
+    vwire("Metal3", x_top, y_plate, y_bus[VBT])
+    via(x_top, y_bus[VBT], 2, 3)
+    taps[VBT].append(x_top)
+    x_pd = snap(box[0] - 1.5)
+    rect("Metal5", x_pd - 0.5, y_plate - 0.5, box[0] + 1.0, y_plate + 0.5)
+    label("pd", "Metal5", x_pd, y_plate)
     x_vdd, y_vdd = ref["vdd"]
     via(x_vdd, y_vdd, 1, 3)
     vwire("Metal3", x_vdd, y_vdd, tie_low)

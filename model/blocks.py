@@ -52,9 +52,9 @@ def ota_noise(setup):
     deck = setup.preamble("Sonzero model: OTA input-referred noise, unity feedback, mid code") + f"""
 vsup vdd 0 {{vdd}}
 iref vdd iref 5u
-xbias iref vbp vdd 0 bias
+xbias iref vbp vdd 0 0 bias
 vb5 b5 0 {{vdd}}
-xdac vbp 0 0 0 0 0 b5 0 trim_a trim_b vdd 0 trim_dac
+xdac vbp 0 0 0 0 0 b5 0 trim_a trim_b vdd 0 0 trim_dac
 vcm inp 0 dc {BRIDGE_CM} ac 1
 xota inp out out vbp trim_a trim_b vdd 0 vdd 0 ota_core
 xsampler out 0 cap_cmim w=36.51u l=36.51u
@@ -98,7 +98,7 @@ def dac(setup, vbp, trim_a, trim_b, seed=None):
 vsup vdd 0 {{vdd}}
 vvbp vbp 0 {vbp:.10g}
 """ + "".join(f"vb{bit} b{bit} 0 0\n" for bit in range(6)) + f"""vshort short 0 0
-xdac vbp b0 b1 b2 b3 b4 b5 short ta tb vdd 0 trim_dac
+xdac vbp b0 b1 b2 b3 b4 b5 short ta tb vdd 0 0 trim_dac
 va ta 0 {trim_a:.10g}
 vb tb 0 {trim_b:.10g}
 {CONTROL}"""]
@@ -131,7 +131,7 @@ def ota_offset(setup, unit_total, seed=None, slope=False):
     deck = setup.preamble("Sonzero model: OTA offset at zero differential trim current", seed) + f"""
 vsup vdd 0 {{vdd}}
 iref vdd iref 5u
-xbias iref vbp vdd 0 bias
+xbias iref vbp vdd 0 0 bias
 ita vdd trim_a dc {half:.10g}
 itb vdd trim_b dc {half:.10g}
 vcm cm 0 {BRIDGE_CM}
@@ -334,7 +334,7 @@ rref_top top ref 10k
 rref_bottom ref 0 10k
 vin sig mid dc 0 ac 1
 vcode5 trim5 0 {{vdd}}
-xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 sonzero_analog
+xdut vdd 0 iref sig ref out 0 0 0 0 0 trim5 0 0 cmp 0 0 sonzero_analog
 xsampler out 0 cap_cmim w=36.51u l=36.51u
 {CONTROL}op
 let closed_offset = v(out) - v(ref)

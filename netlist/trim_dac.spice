@@ -1,5 +1,5 @@
 * 6-bit binary-weighted trim current DAC with a search cell, written by netlist/trim_dac.py
-.subckt trim_dac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd vss
+.subckt trim_dac vbp b0 b1 b2 b3 b4 b5 short trim_a trim_b vdd vss pd
 
 * unit reference
 * A scaled copy of one tail finger feeds the divider, so the unit current is a share of the tail
@@ -92,6 +92,16 @@ xmd22 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmd23 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd24 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmd25 vbt vbt vdd vdd sg13_lv_pmos w=1u l=32u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wake-up kick
+* While pd is high the unit diodes let vbt rise towards vdd, 0.23 V above its operating point at
+* tt and 0.30 V at slow_cold, and on the outputs' 0.29 uA alone the wake-up at code 59 took 24 to
+* 28 us to settle within 1 % of a unit. The falling edge of pd takes a fixed charge of about
+* 2.5 pC out of vbt through this 2.6 pF MIM, which lands vbt within 30 mV of its operating point
+* at every corner. The rising edge puts the same charge back, so after a short sleep vbt wakes
+* where it was. We do not hold the unit gates on their capacitance instead, because after a long
+* sleep they leak up to vdd all the same.
+xkick vbt pd cap_cmim w=66u l=26.3u
 
 * bit 0, 1 units
 xinvn0 bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
