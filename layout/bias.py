@@ -183,11 +183,13 @@ def build():
     vwire("Metal2", x_down, VSS_LO, y_mid)
     via(x_down, VSS_LO, 1, 2)
 
-    # iref on the switch's source; irefi from its drain over the block on Metal3 to the cascodes' gate bus
+    # iref at the switch's source
     y_ref = y_pmos + DEV["xsw"]["w"] * 0.25
     via(sw.strips[1], y_ref, 1, 3)
     rect("Metal3", sw.strips[1] - 0.2, y_ref - 0.3, sw.strips[1] + 0.2, y_ref + 0.3)
     label("iref", "Metal3", sw.strips[1], y_ref)
+
+    # irefi from its drain over the block on Metal3 to the cascodes' gate bus
     y_in = y_pmos + DEV["xsw"]["w"] * 0.75
     via(sw.strips[0], y_in, 1, 3)
     x_bus = snap((b4.gates[0][0] + b5.gates[-1][1]) / 2)
