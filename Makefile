@@ -88,14 +88,16 @@ sim: build
 
 # the crossings of the supply, temperature and process ranges, outside CI. They run in a scratch
 # copy of the sonzero configuration whose limits carry the extra corners of benches/crossings.toml.
-CROSSINGS := slow_cold_hv,fast_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,slow_mos_fast_passives,fast_mos_slow_passives
-CROSSING_BENCHES ?= loop trim closed_loop calibration
+# The chopped mode runs two mismatch seeds at each crossing, the other benches as their rows ask.
+CROSSINGS := slow_cold_hv,fast_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,fast_mos_slow_passives,fast_hot_hv
+CROSSING_BENCHES ?= loop trim closed_loop calibration offset_held power_down
 .PHONY: crossings
 crossings: build
 	mkdir -p build/crossings
 	sed 's#^include = .*#include = "build/crossings/crossings.limits.toml"#' signoff/sonzero.toml > build/crossings/crossings.toml
 	cat signoff/sonzero.limits.toml benches/crossings.toml > build/crossings/crossings.limits.toml
 	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 7
+	signoff sim build/crossings/crossings.toml chopped --corner $(CROSSINGS) --samples 2 -j 7
 
 # the calibration logic's testbenches in Icarus, and the stock OpenROAD flow on cal_ctrl
 .PHONY: logic flow
