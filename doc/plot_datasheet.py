@@ -8,7 +8,14 @@ from pathlib import Path
 
 DOC = Path(__file__).resolve().parent
 ROOT = DOC.parent
+sys.path.insert(0, str(ROOT))
+from model.duty import average_current  # noqa: E402
+
 LOOP_CORNERS = ["tt", "slow_hot", "slow_cold", "fast_cold"]
+WAKE_CORNER = "slow_mos_fast_passives"
+# a host's reading once out has settled, on top of the wake-up time
+READ_TIME = 10e-6
+RATES = [10 ** (step / 10) for step in range(31)]
 CODES = 64
 CELL = re.compile(r"^\* (\w+)(, extracted\b.*)?$")
 
@@ -121,6 +128,42 @@ def read_calibration(folder):
     return {"time": time, "error": error, "code": code, "done": done, "short": short}
 
 
+def read_power_down(folder):
+    path = Path(folder) / "power_down.txt"
+    time, error, vbt, supply = read_columns(path, ["time_s", "error_v", "vbt_v", "supply_ua"])
+    increasing(path, "time", time)
+    return {"time": time, "error": error, "vbt": vbt, "supply": supply}
+
+
+def read_values(spec):
+    """Each row's figure at each corner or sample, from the values.csv of a configuration's run."""
+    path = Path(spec) / "values.csv"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise DataError(f"{path}: no header row,where,value")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) < 3:
+            raise DataError(f"{path}:{number}: too few fields")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        values.setdefault(fields[0], {})[fields[1]] = value
+    return values
+
+
+def worst(values, row):
+    """The largest figure of a row over its corners and samples."""
+    if row not in values:
+        raise DataError(f"values.csv: no row {row}")
+    return max(values[row].values())
+
+
 def read_cells(folder):
     """Each block of the run's netlist, and whether it was simulated from its extraction."""
     path = Path(folder) / "cells.spice"
@@ -128,7 +171,10 @@ def read_cells(folder):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from None
-    cells = {match[1]: bool(match[2]) for match in map(CELL.match, lines) if match}
+    cells = {}
+    for match in map(CELL.match, lines):
+        if match:
+            cells[match[1]] = cells.get(match[1], False) or bool(match[2])
     if "ota_core" not in cells:
         raise DataError(f"{path}: no ota_core among the cells")
     return cells
@@ -176,6 +222,9 @@ def collect(run):
     trim = bench_folder(spec, "trim", "tt")
     calibration = bench_folder(spec, "calibration", "tt", samples=True)
     chopped = bench_folder(spec, "chopped", "slow_mos_fast_passives", samples=True)
+    awake = bench_folder(spec, "power_down", "tt")
+    wake = bench_folder(spec, "power_down", WAKE_CORNER)
+    values = read_values(spec)
     sources = {source_text(read_cells(folder)) for folder in loop.values()}
     if len(sources) != 1:
         raise DataError(f"{spec / 'loop'}: the corners ran different netlists")
@@ -186,6 +235,11 @@ def collect(run):
         "calibration": (read_calibration(calibration), source_text(read_cells(calibration)),
                         calibration.name),
         "chopped": (read_chopped(chopped), source_text(read_cells(chopped)), chopped.name),
+        "power_down": (read_power_down(wake), source_text(read_cells(wake)), wake.name),
+        "average": ({"awake_ua": read_power_down(awake)["supply"][-1],
+                     "analog_ua": worst(values, "pd_current"),
+                     "logic_ua": worst(values, "logic_standby") / 1000,
+                     "wake_us": worst(values, "wake_time")}, source_text(read_cells(awake))),
     }
 
 
@@ -290,6 +344,41 @@ def plot_chopped(plt, chopped, source, sample, caption, path):
     finish(plt, figure, f"Source: {source}, cal_ctrl in d_cosim. {caption}", path)
 
 
+def plot_power_down(plt, power_down, source, corner, caption, path):
+    figure, (error, vbt, supply) = plt.subplots(
+        3, 1, sharex=True, figsize=(6.4, 5.6), gridspec_kw={"height_ratios": [3, 2, 2]})
+    time = [1e6 * value for value in power_down["time"]]
+    error.plot(time, [1000 * value for value in power_down["error"]], linewidth=0.8)
+    error.set_ylabel("out - ref (mV)")
+    vbt.plot(time, power_down["vbt"], linewidth=0.8)
+    vbt.set_ylabel("vbt (V)")
+    supply.semilogy(time, [max(value, 1e-4) for value in power_down["supply"]], linewidth=0.8)
+    supply.set_ylabel("supply (uA)")
+    supply.set_xlabel("time (us)")
+    for axes in (error, vbt, supply):
+        axes.grid(True, linewidth=0.3)
+    error.set_title(f"Power-down and wake-up at code 59, pd falls at 10 us, {corner.replace('_', ' ')}",
+                    fontsize=9)
+    finish(plt, figure, f"Source: {source}, analog path without the logic. {caption}", path)
+
+
+def plot_average(plt, average, source, caption, path):
+    standby = average["analog_ua"] + average["logic_ua"]
+    currents = average_current(RATES, awake=average["awake_ua"], standby=standby,
+                               wake_time=1e-6 * average["wake_us"], read_time=READ_TIME)
+    figure, axes = plt.subplots(figsize=(6.4, 4.2))
+    axes.loglog(RATES, currents)
+    axes.set_xlabel("readings a second")
+    axes.set_ylabel("average supply current (uA)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_title("Average supply current of the IP against the reading rate", fontsize=10)
+    note = (f"Awake {average['awake_ua']:.1f} uA (tt) for the worst wake time of {average['wake_us']:.1f} us "
+            f"plus {1e6 * READ_TIME:.0f} us of reading; standby {1000 * average['analog_ua']:.1f} nA analog "
+            f"(worst corner) and {1000 * average['logic_ua']:.0f} nA logic (estimate from the flow's power "
+            f"report, worst Liberty corner).")
+    finish(plt, figure, f"{note} Source: {source}. {caption}", path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="run folder, such as build/signoff/sonzero")
@@ -311,6 +400,8 @@ def main(argv=None):
     plot_trim(plt, *data["trim"], caption, out / "trim_transfer.png")
     plot_calibration(plt, *data["calibration"], caption, out / "calibration.png")
     plot_chopped(plt, *data["chopped"], caption, out / "chopped.png")
+    plot_power_down(plt, *data["power_down"], caption, out / "power_down.png")
+    plot_average(plt, *data["average"], caption, out / "average_current.png")
 
 
 if __name__ == "__main__":

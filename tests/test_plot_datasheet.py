@@ -12,7 +12,7 @@ GARBLED = CASES / "datasheet_garbled"
 
 READERS = [plot_datasheet.read_loop, plot_datasheet.read_noise, plot_datasheet.read_trim,
            plot_datasheet.read_calibration, plot_datasheet.read_cells, plot_datasheet.read_chop_density,
-           plot_datasheet.read_chopped]
+           plot_datasheet.read_chopped, plot_datasheet.read_power_down, plot_datasheet.read_values]
 
 
 def test_loop_columns():
@@ -67,6 +67,31 @@ def test_missing_file_fails(reader, tmp_path):
 def test_garbled_file_fails(reader):
     with pytest.raises(plot_datasheet.DataError):
         reader(GARBLED)
+
+
+def test_power_down_columns():
+    power_down = plot_datasheet.read_power_down(GOOD)
+    assert power_down["time"][2] == pytest.approx(20e-6)
+    assert power_down["error"][3] == pytest.approx(0.45) and power_down["vbt"][1] == pytest.approx(1.04)
+    assert power_down["supply"][0] == pytest.approx(7.5e-3) and power_down["supply"][-1] == pytest.approx(64.2)
+
+
+def test_values_give_the_worst_corner_in_either_order():
+    values = plot_datasheet.read_values(GOOD)
+    assert plot_datasheet.worst(values, "pd_current") == pytest.approx(0.0227)
+    assert plot_datasheet.worst(values, "wake_time") == pytest.approx(19.1)
+    reordered = {"wake_time": dict(reversed(list(values["wake_time"].items())))}
+    assert plot_datasheet.worst(reordered, "wake_time") == pytest.approx(19.1)
+    with pytest.raises(plot_datasheet.DataError):
+        plot_datasheet.worst(values, "wake_shift")
+
+
+def test_a_block_extracted_by_the_project_counts_as_extracted(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench power_down\n* bias, extracted by the project\n* bias\n"
+        "* ota_core, extracted by the project\n* ota_core\n* sg13g2_buf_1\n")
+    cells = plot_datasheet.read_cells(tmp_path)
+    assert cells == {"bias": True, "ota_core": True, "sg13g2_buf_1": False}
 
 
 def test_calibration_prefers_the_first_sample(tmp_path):
