@@ -46,10 +46,11 @@ save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk)
 + v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5) v(xdut.short)
 * KLU, ngspice's other sparse solver, gave the same figures to 5e-5 in 40 % of the time (tt, seed 1)
 * ngspice tightens the truncation tolerance sevenfold (trtol 7 to 1) in a circuit with XSPICE
-* devices. We keep 7 and take the charge tolerance from 1e-14 to 1e-15 C, which holds the small
+* devices. We keep 7 and take the charge tolerance from 1e-14 to 5e-16 C, which holds the small
 * nodes of the comparator's latch at least as tight as before: with trtol 7 alone the latch
 * resolved -5.2 mV at its inputs the wrong way at tt, seed 1, and the code ended one step off.
-option reltol=1e-3 klu chgtol=1e-15
+* At 1e-15 C one run at sf, 1.08 V, 70 C stopped with "timestep too small" in a strobe.
+option reltol=1e-3 klu chgtol=5e-16
 set xtrtol=7
 run
 let supply = v(vdd)[0]

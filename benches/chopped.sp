@@ -48,7 +48,7 @@ save v(vdd) v(out) v(ref) v(done) v(sat) v(cal_en) v(xdut.cmp) v(xdut.cmp_clk) v
 * crossed phase against 4 for the default solver; with every block extracted it keeps 4.3 and takes
 * half the time, with the codes, offset and ripple unchanged (tt, seed 1: 0.0262 against 0.0260 mV).
 * The time step's tolerance as in the calibration bench.
-option reltol=1e-3 klu chgtol=1e-15
+option reltol=1e-3 klu chgtol=5e-16
 set xtrtol=7
 run
 let supply = v(vdd)[0]

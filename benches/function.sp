@@ -44,7 +44,7 @@ csat sat 0 10f
 .control
 save v(vdd) v(out) v(ref) v(done) vsup#branch
 * solver and tolerances as in the calibration bench
-option reltol=1e-3 klu chgtol=1e-15
+option reltol=1e-3 klu chgtol=5e-16
 set xtrtol=7
 run
 let supply = v(vdd)[length(v(vdd)) - 1]
