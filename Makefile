@@ -96,8 +96,10 @@ crossings: build
 	mkdir -p build/crossings
 	sed 's#^include = .*#include = "build/crossings/crossings.limits.toml"#' signoff/sonzero.toml > build/crossings/crossings.toml
 	cat signoff/sonzero.limits.toml benches/crossings.toml > build/crossings/crossings.limits.toml
-	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 7
-	signoff sim build/crossings/crossings.toml chopped --corner $(CROSSINGS) --samples 2 -j 7
+	status=0; \
+	signoff sim build/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 7 || status=1; \
+	signoff sim build/crossings/crossings.toml chopped --corner $(CROSSINGS) --samples 2 -j 7 || status=1; \
+	exit $$status
 
 # the calibration logic's testbenches in Icarus, and the stock OpenROAD flow on cal_ctrl
 .PHONY: logic flow
