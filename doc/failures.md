@@ -174,3 +174,31 @@ Each `offset_held` run solved 14 operating points from scratch, each through dyn
 The clean-clone run with the trim staircase, the whole-circuit transients at trtol 7 and chgtol 1e-15, KLU in `chopped` and the two-point sweeps of `offset_held` took 21.9 min of wall time and 121.5 CPU-minutes, against 190.6 before. Three small cuts followed: the `calibration` bench starts its calibration 40 us earlier (reset over one clock edge and `cal_en` 0.5 us after the edge at 15 us, as in `chopped`), with every reading at the same time after `cal_en` and a check that `done` comes before them; `offset_held` takes the supply from its source instead of an operating point of its own; and `make test` draws the blocks once for `make rules` and `signoff` instead of twice.
 
 The run after these cuts (4c3ebe4) printed 128.0 CPU-minutes, more than the one before, and its offset at the reset code read up to 0.309 mV against 0.311: read 9 us after the reset code was set, out had not finished a slow settling tail of a few microvolts. The reading now comes just before `short` rises, about 40 us after the reset code, with a check that `short` is still low, and gives the old figures again. The next clean-clone run (6972c51) printed 109.5 CPU-minutes. Benches that no change touched took 0.65 to 1.3 times as long between these runs (`input_range` 190 and 124 s, `model` 467 and 343 s), so the printed CPU time of the same work moves by up to about 15 % from run to run on this machine, and the budget is met with less margin than that.
+
+## Held offset over 0.5 mV at ff, 1.08 V, slow passives
+
+With every block extracted, `offset_held` at ff, 1.08 V, passives wcs, calibrated at 0 C and held at 70 C read 0.48 to 0.62 mV on the four seeds, three of them over the row's 0.5 mV. Both the mirror imbalance V(x) - V(a) (-47 mV at 0 C, -34 mV at 70 C) and the pair's conductance hardly moved. The loads ran in weak inversion at W/L 33, and the x-side load's source sat about 0.2 V up on its degeneration, so at 70 C its drain-source voltage fell to 0.074 V, about 2.5 UT, and it left saturation: its output conductance rose from 4.0 to 20.5 uS, and the unchopped term went from -0.25 to -0.70 mV. Raising node a was no way out, because CH2's switch at trim_a nears cut-off at slow_cold with a at 0.42 V. The loads are now 80 um by 15 um (the same 1200 um2) over 26 kOhm of rppd instead of 42 kOhm, which keeps that drain at 0.147 V (about 5 UT) and a at 0.384 V at slow_cold. Eight load and resistor sizes were compared first in operating points on the schematic at 0 and 70 C; 100/12 with 66 um of rppd left -0.37 mV of drift at the crossing and 80/12 with 50 um moved it to slow_mos_fast_passives (+0.14 mV). The crossing is a corner of the held-offset row (`fast_cold_lv`), where the worst seed now reads 0.107 mV. With 15 um gates the load rows' end dummy covered the chopper row's `la` exit and the drawing stopped on its own check, so the `la` and `lb` tracks now run on over the dummy.
+
+## Wake-up of the trim DAC's unit bias
+
+After a long sleep the unit diodes pull `vbt` 0.21 to 0.30 V above its operating point, and the DAC's 0.29 uA took 24 to 28 us (schematic) to bring a code of 59 back within the 5 mV window. A sink that boosted the pull-down for a while after `pd` fell was tried first. Its own leakage, drawn through the unit diodes, gave a standby current of 0.088 uA at tt; a MOS capacitor in its timer drew 20 nA of gate current at fast_cold; and a tenfold boost overshot `vbt` by 0.25 V and woke more slowly (26.5 against 24.6 us at tt). Ideal timed sources showed that what counts is the charge taken out of `vbt`, about 2.0 to 2.8 pC over the corners. A 2.6 pF MIM from `pd` to `vbt` takes a fixed charge on the falling edge and returns it on the rising one: the wake-up at code 59 now takes 5.6 to 19.1 us over the six corners. Holding the unit gates on their capacitance through power-down was not used, because leakage brings them to the same voltage after a long sleep.
+
+## Power-down operating points
+
+The `power_down` bench starts from the operating point with `pd` high, where most nodes are held only by leakage. There the comparator's SR latch could settle at its balanced point, drawing 4.7 uA at slow_cold. A nodeset does not survive gmin stepping, and an initial condition made the operating point fail with the kick MIM present, so the bench strobes `cmp_clk` once at 0.5 us, the last decision before power-down, and reads the standby current from 2 us on. With the MIM in, both operating points at slow_cold fell back to a transient one and gave a false wake_shift of 1.36 mV; 500 iterations a gmin step (itl1) let them converge. A first version took 40 CPU-seconds at tt; KLU and a 0.5 us step limit take it to about 12 s, with the standby current moved by 0.4 % and the wake time by 0.03 us.
+
+## Clock gate and the logic's standby current
+
+Synthesis and simulation take the kit's clock gate `sg13g2_lgcp_1` from the kit's own Verilog. Icarus prints a "sorry" for every edge-sensitive path in the rest of the library, so the logic bench cuts out that one module; Verilator needs the kit model's specify blocks ignored and a time scale for our modules, and vlnggen then names its output after the kit's UDP file. In the stock flow, clock-tree synthesis balanced the gate's insertion delay with three delay buffers and a subtree of four buffers on the clock that keeps running in power-down, about a fifth of the logic's standby current; the tree is now built without insertion-delay balancing, and hold is still met. The logic's standby estimate is 94 nA at the typical Liberty corner and 248 nA at the slow one (1.08 V, 125 C), 75 to 92 % of it leakage, against the few tens of nA that a count of cells had suggested.
+
+## Held-offset search from scratch at every code
+
+`offset_held` still solves its six search points and its four readings each from scratch (about 480 Newton iterations through dynamic gmin stepping, 2 s each at tt), because each trial code follows from the last decision and ngspice starts every operating point and every sweep's first point afresh. A nodeset of all 499 nodes from the last solution converged in 4 iterations, but ngspice's control language cannot set nodesets during a run, and a nodeset of 43 bias and signal nodes took 827 iterations against 689 without. One DC sweep over the 64 codes with the code decoded into the bits, to run the search on its results, went through gmin stepping at most codes with iteration limits of 50 and 200 and was stopped after 150 s against 23 s for the whole bench. A gmin factor of 100 saved 4 s of 22 with the same figures; 1000 and 10000 lost the operating point. The bench keeps its solutions from scratch; the cut below takes a quarter off each of them.
+
+## Shorted dummies in every whole-circuit run
+
+The drawn blocks hold 72 dummies whose drain, gate and source share one net (60 in the trim DAC, 8 in the core, 4 in the bias). They carry no current, but ngspice evaluates them at every time point, and leaving them out took the `calibration` run at tt from 60.7 to 45.1 s with the code unchanged. `make layout` now writes each block's extraction from its own configuration and a copy without those devices (`layout/lean.py`), which `signoff/sonzero.toml` simulates through its key `extracted`; the blocks' own configurations keep Magic's extraction. A first filter dropped every device with drain and source on one net, which would also have removed the comparator's two kickback dummies, whose gates sit on its inputs; the filter now needs the gate on that net too. The mismatch draws of the fixed seeds change with the device list, so the rows with samples read new draws (trim_carry 0.955 to 1.026 at tt against 0.968 to 1.104).
+
+## Faster trim staircase and slower logic edges
+
+Two cheaper transients did not hold. A trim staircase of 2.5 us a code stopped with "timestep too small" at node iref at 120 us, the count into code 48, so it stays at 5 us. Logic edges of 5 ns instead of 1 ns from the d_cosim bridge took the `calibration` run at tt from 60.7 to 67.6 s, with more rejected time points (866 against 814).
