@@ -36,7 +36,9 @@ xsampler out 0 cap_cmim w=36.51u l=36.51u
 
 .control
 save v(out) v(ref)
-option reltol=1e-3
+* KLU: the default solver needed true gmin and then source stepping for the straight operating point
+* at fast_cold, 101 s against 3 s, with the gain the same to 0.002 dB
+option reltol=1e-3 klu
 run
 let error = v(out) - v(ref)
 meas tran crossed_before find error at=39u

@@ -6,7 +6,13 @@ Sonzero trim DAC through the OTA in unity feedback, all 64 codes, search residua
 .include netlist/trim_dac.spice
 
 vsup vdd 0 {vdd}
-iref vdd iref 5u
+* 5 uA through a PMOS mirror on a supply of its own, as a reference source with its own output
+* capacitance: from an ideal source into the bias block's switch, one mismatch sample at tt stopped
+* with "timestep too small" at node iref at a count
+vrsup rsup 0 {vdd}
+iset rset 0 5u
+xref_diode rset rset rsup rsup sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xref_out iref rset rsup rsup sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xbias iref vbp vdd 0 0 bias
 
 * The six bits count up once every 5 us, so one transient walks the 64 codes, each settling from
