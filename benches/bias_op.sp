@@ -26,5 +26,8 @@ let vbp_v = v(vbp)
 let iref_v = v(iref)
 let cascode_vds_v = v(vbp) - v(xbias.nout)
 print tail_ua second_stage_ua replica_ua vbp_v iref_v cascode_vds_v
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

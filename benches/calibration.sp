@@ -114,5 +114,8 @@ let done_v = interpolate({$tranplot}.done_v)
 let short_v = interpolate({$tranplot}.short_v)
 set wr_singlescale wr_vecnames
 wrdata calibration.txt error_v trim_code done_v short_v
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -47,5 +47,8 @@ foreach centre 1 10 100 1000
   noise v(out,ref) vin lin 3 $&low $&high 1
   print all > noise_density_$centre
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -125,5 +125,8 @@ let error_v = interpolate({$tranplot}.error)
 let trim_code = interpolate({$tranplot}.code)
 set wr_singlescale wr_vecnames
 wrdata chopped.txt error_v trim_code
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -63,5 +63,8 @@ print noise_uvrms
 setplot previous
 set wr_singlescale wr_vecnames
 wrdata input_noise.txt inoise_spectrum
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

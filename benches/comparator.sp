@@ -122,5 +122,8 @@ let threshold_signed_mv = 1000*(difference_lo + difference_hi)/2
 let threshold_mv = abs(threshold_signed_mv)
 let resolution_uv = 1e6*(difference_hi - difference_lo)
 print threshold_mv threshold_signed_mv resolution_uv strobe_flips
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -45,5 +45,8 @@ meas tran crossed_before find error at=39u
 meas tran crossed_after find error at=70u
 let gain_crossed_db = 20*log10(abs(crossed_after - crossed_before)/1m)
 print gain_crossed_db
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

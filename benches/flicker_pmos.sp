@@ -30,5 +30,8 @@ print kf_v2um2
 setplot noise2
 let integrated_uvrms = 1e6*inoise_total
 print integrated_uvrms
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

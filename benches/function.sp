@@ -64,5 +64,8 @@ let amplitude = 2*sqrt(in_phase_sum^2 + quadrature_sum^2)/1m
 let gain_db = 20*log10(amplitude/50u)
 let done_us = 1e6*done_at
 print done_us supply_ua gain_db
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

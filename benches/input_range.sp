@@ -81,5 +81,8 @@ let output = v(out)
 let out_low_v = output[low]
 let out_high_v = output[high]
 print gain_zero_db range_low_mv range_high_mv out_low_v out_high_v
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

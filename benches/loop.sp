@@ -106,5 +106,8 @@ meas ac phase_crossed find loop_deg at=ugf_crossed
 let pm_crossed_deg = 180 + phase_crossed
 let ugb_crossed_mhz = ugf_crossed/1e6
 print pm_crossed_deg ugb_crossed_mhz
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -144,5 +144,8 @@ end
 if abs(offsets[3] - offsets[0]) > 5e-6
   echo "Error: the offset at the corner's temperature moved between the first and last reading"
 end
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -112,5 +112,8 @@ op
 let wake_shift = 1000*abs({$tranplot}.final - (v(out) - v(ref)))/100
 let vbt_error_mv = 1000*({$tranplot}.vbt_final - v(xdut.xdac.vbt))
 print wake_shift vbt_error_mv
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end

@@ -201,5 +201,8 @@ setscale trim_code
 let out_v = const.outs
 set wr_singlescale wr_vecnames
 wrdata trim_transfer.txt out_v
+
+* CPU time of the analyses, for the table of CI time
+rusage time
 .endc
 .end
