@@ -60,9 +60,9 @@ build/cal_cosim.so: rtl/cal_cosim.sv rtl/cal_ctrl.sv
 # Every configuration, whole, in two lanes: the whole circuit on three quarters of the cores in use, and the
 # drawn blocks one after another on the rest, so that neither lane's long last runs leave cores idle.
 # Each run's output is printed after both lanes have ended; the last line of each is its verdict.
-# Only half the cores run at once: with all eight of an 8-core machine busy, a `chopped` run took
-# 87 to 110 CPU-seconds against 71 to 83 with four at once and 62 with three.
-CORES := $(shell echo $$(( $$(nproc) / 2 > 1 ? $$(nproc) / 2 : 1 )))
+# Three eighths of the cores run at once: with all eight of an 8-core machine busy, a `chopped` run
+# took 87 to 110 CPU-seconds against 71 to 83 with four at once and 62 with three.
+CORES := $(shell echo $$(( $$(nproc) * 3 / 8 > 1 ? $$(nproc) * 3 / 8 : 1 )))
 WHOLE_CORES := $(shell echo $$(( $(CORES) * 3 / 4 > 1 ? $(CORES) * 3 / 4 : 1 )))
 BLOCK_CORES := $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 BLOCK_CONFIGS := $(filter-out signoff/sonzero.toml,$(CONFIGS))
