@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The plan's part "Beyond the specification" (every block drawn, offset held over temperature, chopped mode) was read against the specification, the plan, the locks and the built netlists, by hand calculation and operating-point and transient runs on the schematic, and gave R19 to R22; a reading of the locks against the rule that only the specification's rows are locked added R23. Building the chopped mode added R24 and R25. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
+The plan was reviewed against the specification before any design work, by reading and hand calculation only, and fixed. A second reading added R9 and R10. After the first circuit, the plan's changes (search cell, offset and drift budgets, floorplan, the drawn core's configuration, the model's inputs) were read again against the built netlists and gave R11 to R18. The plan's part "Beyond the specification" (every block drawn, offset held over temperature, chopped mode) was read against the specification, the plan, the locks and the built netlists, by hand calculation and operating-point and transient runs on the schematic, and gave R19 to R22; a reading of the locks against the rule that only the specification's rows are locked added R23. Building the chopped mode added R24 and R25. The plan's later parts (the cost of CI, reading the chopped output, the power-down mode and the assembled macro) were then read by one reviewer against the specification, the plan, the landed netlists, the logic and the kit's Liberty figures, by hand calculation, which gave R26 to R31; a run of the held offset at crossings of the ranges with every block extracted added R32, and building the power-down mode added R33. The table keeps each finding with the fix and the bench or run that now covers it. Each figure names the run that made it and says whether it comes from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ The plan was reviewed against the specification before any design work, by readi
    * - R20
      - CI's time for the drawn blocks and the chopped mode was not budgeted, and a 2-core machine must end within 120 minutes.
      - minor
-     - ``.ci/run`` prints its wall and CPU time (user and system of all its processes), and the README keeps the CPU-seconds of each bench. Benches were made cheaper, never a row's corners or seeds: 500 ns steps with reltol=1e-3 in the long transients, 20 uV steps in the input range, the chopped noise estimate and the crossed gain in benches of their own, two lanes of configurations; then the trim codes walked in one transient instead of a DC sweep, trtol 7 with a tenfold tighter charge tolerance in the three benches with the logic in d_cosim, KLU in ``chopped``, two-point sweeps in ``offset_held`` and an earlier calibration in ``calibration`` (``doc/failures.md``, each checked against the old settings figure by figure). The last clean-clone run is under the budget of 120 CPU-minutes, but by less than the spread between runs on this machine, so this finding stays open for margin, which the power-down bench and the assembled macro will need as well.
-     - ``.ci/run`` on clean clones: 23e9cb7 79.3 CPU-minutes (14.2 min of wall time on 8 cores); with every block drawn 203; with the chopped mode 212.6 at 833dd84 and 190.6 at f89f876 (39.2 min); after the cuts 121.5 at 5b30a16 (21.9 min), 128.0 at 4c3ebe4 (21.5 min) and 109.5 at 6972c51 (18.9 min). Unchanged benches took 0.65 to 1.3 times as long from one of the last runs to the next, so the printed figure moves by up to about 15 % from run to run. On 2 cores the work needs about 55 to 65 min.
+     - ``.ci/run`` prints its wall and CPU time (user and system of all its processes), and the README keeps the CPU-seconds of each bench. Benches were made cheaper, never a row's corners or seeds: 500 ns steps with reltol=1e-3 in the long transients, 20 uV steps in the input range, the chopped noise estimate and the crossed gain in benches of their own, two lanes of configurations; then the trim codes walked in one transient instead of a DC sweep, trtol 7 with a tenfold tighter charge tolerance in the three benches with the logic in d_cosim, KLU in ``chopped``, two-point sweeps in ``offset_held`` and an earlier calibration in ``calibration`` (``doc/failures.md``, each checked against the old settings figure by figure). With the power-down mode the cuts of R29 followed. The last clean-clone run is under the budget of 120 CPU-minutes; the spread between runs of nearly the same code on this machine is still about 10 %, and the assembled macro will add its wiring to every whole-circuit run, so this finding stays open for margin.
+     - ``.ci/run`` on clean clones: 23e9cb7 79.3 CPU-minutes (14.2 min of wall time on 8 cores); with every block drawn 203; with the chopped mode 212.6 at 833dd84 and 190.6 at f89f876 (39.2 min); after the cuts 121.5 at 5b30a16 (21.9 min), 128.0 at 4c3ebe4 (21.5 min) and 109.5 at 6972c51 (18.9 min); with the power-down mode 130.3 at f3e3a28 (a failed run), then 110.3 at a46723a and 119.6 at 7fadb11 on half the cores, and 117.7 at 010f05a on three of the eight cores (47.2 min). Unchanged benches took 0.65 to 1.3 times as long from one of the last runs to the next, so the printed figure moves by up to about 15 % from run to run. On 2 cores, two simulations at once, the work needs about 60 to 70 min.
    * - R21
      - Once the trim DAC is drawn, its divider fault (one output device instead of two) would stop reaching the simulation if the layout script drew a fixed list of devices.
      - minor
@@ -131,12 +131,53 @@ The plan was reviewed against the specification before any design work, by readi
    * - R24
      - Each chop edge moves the pair's drains (with the trim DAC's outputs) and the loads' drains from one mirror node to the other, so their capacitance carries V(x) - V(a) across as a charge into x. With 36 kOhm of load degeneration V(x) - V(a) was +18 to +81 mV; at slow_mos_fast_passives ``chopped`` showed a +66 mV spike at every edge, 73 mV of ripple and 0.11 mV of added offset (nominal devices, every block extracted, ``signoff sim`` before the change).
      - minor
-     - The load degeneration is 42 kOhm (80 um of rppd), which lifts a to -4 to +13 mV of x at the four corners of the specification and +58 mV at slow_mos_fast_passives. At 91 um the spread was centred (-33 to +33 mV), but CH2's switch at trim_a came near cut-off at slow_cold and PSRR fell to 62 dB. The spike stays the larger part of the ripple at slow_mos_fast_passives.
+     - The load degeneration is 42 kOhm (80 um of rppd), which lifts a to -4 to +13 mV of x at the four corners of the specification and +58 mV at slow_mos_fast_passives. At 91 um the spread was centred (-33 to +33 mV), but CH2's switch at trim_a came near cut-off at slow_cold and PSRR fell to 62 dB. The spike stays the larger part of the ripple at slow_mos_fast_passives. Since R32 the loads are 80 by 15 um over 26 kOhm, and x - a reads +6 to +30 mV at the four corners of the specification, +60 mV at slow_mos_fast_passives and -21 mV at fast_cold_lv (``loop``, nominal devices, CI run at 010f05a); a sampler that reads the last 4 us of each half period leaves the spike out (chop_offset_sampled, ``doc/datasheet.md``).
      - ``chopped`` at slow_mos_fast_passives over four seeds before the CI run: chop_offset 0.042 to 0.080 mV against 0.078 to 0.119 mV with 36 kOhm. The CI run at f89f876: chop_offset at most 0.080 mV, chop_ripple up to 54.6 mV, PSRR 79.7 dB or more. The waveform at slow_mos_fast_passives was read: each phase settles within about 5 us of an edge.
    * - R25
      - With the choppers' phases from the kit's standard cells, ngspice found no operating point of the closed loop with ``chop`` held high at slow_cold, so an AC analysis cannot give gain_crossed.
      - minor
      - gain_crossed comes from a short transient (``crossed``) that starts from the straight operating point and raises ``chop``, so the driver switches as in the product.
      - ``crossed`` in the CI run at f89f876: gain_crossed met at every corner; with ideal phase sources the crossed operating point converged, which places the difficulty in the driver's cells (``doc/failures.md``).
+
+   * - R26
+     - The wake-up estimate left out the trim DAC's unit bias ``vbt``: about 20 pF of unit gates on a 0.29 uA pull-down, 0.2 to 0.4 V high after a long sleep, about 45 us to come back within 1.25 % of a unit at tt, more at slow_cold.
+     - serious
+     - A 2.6 pF MIM from ``pd`` to ``vbt`` takes a fixed charge out of it when ``pd`` falls and returns it when ``pd`` rises (``trim_dac``). A timed boost current, tried first, leaked in power-down and overshot; holding the gates on their capacitance gains nothing after a long sleep (``doc/failures.md``).
+     - ``power_down`` at every corner of ``signoff/sonzero.toml`` in the clean-clone CI run at 010f05a, from the operating point with ``pd`` high at code 59: wake_time 5.6 to 19.1 us, wake_shift at most 0.00005 mV. The waveform at slow_mos_fast_passives (``doc/power_down.png``) was read: ``out`` rises within 3 to 4 us to most of its level and then follows ``vbt``'s tail into the 5 mV window.
+   * - R27
+     - The logic's clock set the IP's standby current: 37 flops clocked at 100 kHz in power-down, about 0.09 to 0.14 uA from the kit's Liberty figures.
+     - serious
+     - The logic's clock is gated with ``sg13g2_lgcp_1``, leaving the two ``pd`` flops running; clock-tree synthesis no longer balances the gate's insertion delay, which had put nine buffers on the running clock. The leakage of the logic's cells remains the larger share, and the datasheet names the IP's standby current as an estimate.
+     - The logic bench checks at every edge that the gated clock has no edge while ``pd`` is high (failures 0 in the CI run at 010f05a). The flow's power report with the gated flops idle (``logic_standby``): 248 nA at the slow Liberty corner (1.08 V, 125 C), 94 nA at the typical one, 75 to 92 % of it leakage, against the few tens of nA the plan had counted.
+   * - R28
+     - A flat extraction of the assembled macro would break the chopped noise estimate and the model, which find devices by their block's path.
+     - serious
+     - Belongs to the assembled macro, which is not built yet; ``noise_shares.py`` and the model still read the blocks' subcircuits.
+     - Not run: no macro exists yet.
+   * - R29
+     - The named CI cuts could not pay for the new parts within 120 CPU-minutes.
+     - serious
+     - The whole-circuit benches simulate each block's extraction without its 72 shorted dummies (``layout/lean.py``, signoff's key ``extracted``), a quarter off each whole-circuit run; the DAC's divider fault runs in the DAC's own configuration; ``crossed`` runs on KLU; ``make test`` runs half as many simulations at once as the machine has cores, because contention had made each run up to 1.5 times slower. The held-offset search still solves its points from scratch (``doc/failures.md``).
+     - ``.ci/run`` on clean clones: f3e3a28 failed on a trim sample and printed 130.3 CPU-minutes; 010f05a printed 117.7 CPU-minutes in 47.2 min of wall time, and the README's table adds up to it.
+   * - R30
+     - The configurations where the macro stays a schematic would lose the estimated wire loads once the drawn macro's netlist may hold no ideal element.
+     - minor
+     - Belongs to the assembled macro, which is not built yet; the wire loads stay in ``netlist/sonzero.spice`` until then.
+     - Not run: no macro exists yet.
+   * - R31
+     - A search abandoned by ``pd`` could leave chopping on with a new straight code and an old crossed code, up to 0.4 mV of averaged offset.
+     - minor
+     - An abandoned search leaves ``done`` low and chopping off until the next complete calibration.
+     - Logic bench case: reset, ``pd`` in the crossed search, then ``pd`` low: ``done`` low, no chopping, the new straight code held; the next complete calibration restores chopping with both new codes (failures 0 in the CI run at 010f05a).
+   * - R32
+     - A held code missed 0.5 mV at ff, 1.08 V, slow passives, calibrated at 0 C and held at 70 C (0.48 to 0.62 mV with every block extracted).
+     - serious
+     - The x-side mirror load left saturation as it warmed (its drain-source voltage fell to about 2.5 UT), and its output conductance rose fivefold. The loads are now 80 by 15 um over 26 kOhm of rppd, which keeps about 5 UT there. The crossing is a corner of the held-offset row (fast_cold_lv), and the recalibration rule is restated from the worst corner.
+     - ``offset_held`` at six corners and four seeds in the CI run at 010f05a: 0.150 mV at worst (slow_mos_fast_passives, seed 3), 0.080 mV at fast_cold_lv; ``make crossings`` with every block drawn (``doc/crossings.md``): 0.127 mV at worst over eight more crossings.
+   * - R33
+     - The standby current misses 0.1 uA at the fast hot crossings: 0.148 uA at ff, 1.08 V, 70 C and 0.181 uA at ff, 1.32 V, 70 C.
+     - minor
+     - None yet: the leakage is spread over every block's thin devices and the kit cells, none of which holds enough of it alone. Listed in ``signoff/pending`` with its figures.
+     - ``make crossings`` (``doc/crossings.md``); the corners of ``signoff/sonzero.toml`` read 0.023 uA at worst in the CI run at 010f05a.
 
 The replica of the nulling resistor was left to the design. Its current source (``xm12``) keeps 0.21 V across it at slow_cold against 0.14 V of saturation voltage, from the first circuit's ``loop`` runs on the schematic. ``loop`` still prints replica_headroom_v on the extracted core.

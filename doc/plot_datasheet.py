@@ -26,13 +26,17 @@ class DataError(ValueError):
 
 # readers
 
+def read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DataError(f"{path}: {error.strerror}") from None
+
+
 def read_columns(path, names, rows=None):
     """Columns of a file written by ngspice's wrdata with wr_singlescale and wr_vecnames set."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
     if not lines or lines[0].split() != list(names):
         found = lines[0].split() if lines else "nothing"
         raise DataError(f"{path}: header {found}, expected {list(names)}")
@@ -138,10 +142,7 @@ def read_power_down(folder):
 def read_values(spec):
     """Each row's figure at each corner or sample, from the values.csv of a configuration's run."""
     path = Path(spec) / "values.csv"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
     if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
         raise DataError(f"{path}: no header row,where,value")
     values = {}
@@ -167,10 +168,7 @@ def worst(values, row):
 def read_cells(folder):
     """Each block of the run's netlist, and whether it was simulated from its extraction."""
     path = Path(folder) / "cells.spice"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DataError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
     cells = {}
     for match in map(CELL.match, lines):
         if match:
@@ -308,55 +306,47 @@ def plot_trim(plt, trim, source, caption, path):
     finish(plt, figure, f"Source: {source}. {caption}", path)
 
 
+def waveform(plt, data, ratios, height):
+    """Stacked axes over time in us, with out - ref in mV drawn in the top one."""
+    figure, axes = plt.subplots(len(ratios), 1, sharex=True, figsize=(6.4, height),
+                                gridspec_kw={"height_ratios": ratios})
+    time = [1e6 * value for value in data["time"]]
+    axes[0].plot(time, [1000 * value for value in data["error"]], linewidth=0.8)
+    axes[0].set_ylabel("out - ref (mV)")
+    axes[-1].set_xlabel("time (us)")
+    for each in axes:
+        each.grid(True, linewidth=0.3)
+    return figure, axes, time
+
+
 def plot_calibration(plt, calibration, source, sample, caption, path):
-    figure, (error, code, logic) = plt.subplots(
-        3, 1, sharex=True, figsize=(6.4, 5.6), gridspec_kw={"height_ratios": [3, 2, 1.2]})
-    time = [1e6 * value for value in calibration["time"]]
-    error.plot(time, [1000 * value for value in calibration["error"]], linewidth=0.8)
-    error.set_ylabel("out - ref (mV)")
+    figure, (error, code, logic), time = waveform(plt, calibration, [3, 2, 1.2], 5.6)
     code.plot(time, calibration["code"], linewidth=0.8)
     code.set_ylabel("trim code")
     code.set_ylim(-2, CODES + 1)
     logic.plot(time, calibration["short"], label="short", linewidth=0.8)
     logic.plot(time, calibration["done"], label="done", linewidth=0.8)
     logic.set_ylabel("V")
-    logic.set_xlabel("time (us)")
     logic.legend(fontsize=7, loc="center left")
-    for axes in (error, code, logic):
-        axes.grid(True, linewidth=0.3)
     error.set_title(f"Start-up calibration and a 1 mV bridge step, {sample.replace('_', ' ')}",
                     fontsize=10)
     finish(plt, figure, f"Source: {source}, cal_ctrl in d_cosim. {caption}", path)
 
 
 def plot_chopped(plt, chopped, source, sample, caption, path):
-    figure, (error, code) = plt.subplots(
-        2, 1, sharex=True, figsize=(6.4, 4.6), gridspec_kw={"height_ratios": [3, 1.5]})
-    time = [1e6 * value for value in chopped["time"]]
-    error.plot(time, [1000 * value for value in chopped["error"]], linewidth=0.8)
-    error.set_ylabel("out - ref (mV)")
+    figure, (error, code), time = waveform(plt, chopped, [3, 1.5], 4.6)
     code.plot(time, chopped["code"], linewidth=0.8)
     code.set_ylabel("trim code")
-    code.set_xlabel("time (us)")
-    for axes in (error, code):
-        axes.grid(True, linewidth=0.3)
     error.set_title(f"Chopping and a 1 mV bridge step, {sample.replace('_', ' ')}", fontsize=9)
     finish(plt, figure, f"Source: {source}, cal_ctrl in d_cosim. {caption}", path)
 
 
 def plot_power_down(plt, power_down, source, corner, caption, path):
-    figure, (error, vbt, supply) = plt.subplots(
-        3, 1, sharex=True, figsize=(6.4, 5.6), gridspec_kw={"height_ratios": [3, 2, 2]})
-    time = [1e6 * value for value in power_down["time"]]
-    error.plot(time, [1000 * value for value in power_down["error"]], linewidth=0.8)
-    error.set_ylabel("out - ref (mV)")
+    figure, (error, vbt, supply), time = waveform(plt, power_down, [3, 2, 2], 5.6)
     vbt.plot(time, power_down["vbt"], linewidth=0.8)
     vbt.set_ylabel("vbt (V)")
     supply.semilogy(time, [max(value, 1e-4) for value in power_down["supply"]], linewidth=0.8)
     supply.set_ylabel("supply (uA)")
-    supply.set_xlabel("time (us)")
-    for axes in (error, vbt, supply):
-        axes.grid(True, linewidth=0.3)
     error.set_title(f"Power-down and wake-up at code 59, pd falls at 10 us, {corner.replace('_', ' ')}",
                     fontsize=9)
     finish(plt, figure, f"Source: {source}, analog path without the logic. {caption}", path)

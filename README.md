@@ -22,103 +22,118 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 6972c51, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn, and every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`; the head of each run's `cells.spice` says "extracted by Magic" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the five corners of `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold and slow_mos_fast_passives) and, where a row has samples, over four mismatch seeds. The run took 18.9 min of wall time on 8 cores and 109.5 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end), under the budget of 120 CPU-minutes by less than the spread between runs (see below). The commits after it change only the documents, their PNG files and, in ad3e59e, the way `benches/trim.sp` sets its drift sequence's bit waveforms (one loop instead of five lines); a clean-clone run of ad3e59e passed with every results table equal to that of 6972c51, in 18.8 min and 109.6 CPU-minutes.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 010f05a, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn. Every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`) with the shorted dummies left out (`layout/lean.py`, signoff's key `extracted`; the head of each run's `cells.spice` says "extracted by the project" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The blocks' own configurations simulate Magic's extraction as it is. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the corners of its row in `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold, slow_mos_fast_passives and fast_cold_lv for most rows; the first four for the specification's calibration rows; the first five for the chopped mode) and, where a row has samples, over four mismatch seeds. The run took 47.2 min of wall time on 8 cores, of which `make test` used three at a time, and 117.7 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end).
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| phase margin, unity feedback into 2 pF | at least 55 deg | 76.6 deg (76.6 to 83.9) | fast_cold | core, bias and DAC extracted |
-| unity-gain bandwidth into 2 pF | at least 4 MHz | 5.48 MHz (5.48 to 7.66) | slow_hot | core, bias and DAC extracted |
-| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.74 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted |
-| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.78 uVrms (3.08 to 3.78) | slow_hot | six blocks extracted (.noise) |
-| PSRR at 1 kHz (stretch) | at least 60 dB | 79.7 dB (79.7 to 84.4) | slow_hot | six blocks extracted |
-| trim reach, each side | at least 4 mV | 4.61 mV (4.61 to 5.64) | fast_cold | core, bias and DAC extracted |
-| offset after calibration | at most 0.5 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
-| offset after calibration (stretch) | at most 0.2 mV | 0.111 mV | slow_hot, seed 4 | six blocks extracted, with logic |
-| offset at the reset code (reported) | none | 0.001 to 0.311 mV | | six blocks extracted, with logic |
+| phase margin, unity feedback into 2 pF | at least 55 deg | 82.9 deg (82.9 to 88.6) | fast_cold | core, bias and DAC extracted |
+| unity-gain bandwidth into 2 pF | at least 4 MHz | 4.86 MHz (4.86 to 7.00) | slow_hot | core, bias and DAC extracted |
+| closed-loop gain at 100 Hz | 39.5 to 40.5 dB | 39.75 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted |
+| input-referred noise, 1 Hz to 1 kHz | at most 5 uVrms | 3.78 uVrms (3.09 to 3.78) | slow_hot | six blocks extracted (.noise) |
+| PSRR at 1 kHz (stretch) | at least 60 dB | 77.0 dB (77.0 to 88.0) | slow_cold | six blocks extracted |
+| trim reach, each side | at least 4 mV | 4.68 mV (4.68 to 5.60) | fast_cold | core, bias and DAC extracted |
+| offset after calibration | at most 0.5 mV | 0.102 mV | slow_cold, seed 3 | six blocks extracted, with logic |
+| offset after calibration (stretch) | at most 0.2 mV | 0.102 mV | slow_cold, seed 3 | six blocks extracted, with logic |
+| offset at the reset code (reported) | none | 0.003 to 0.410 mV | | six blocks extracted, with logic |
 | calibration time from enable | at most 300 us | 259.5 us (259.5 to 259.51) | every run | six blocks extracted, with logic |
-| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.75 to 40.12 dB | fast_cold, seed 4 (low end) | six blocks extracted, with logic |
+| gain to a bridge step after calibration | 39.5 to 40.5 dB | 39.75 to 40.15 dB | fast_cold, seed 4 (low end) | six blocks extracted, with logic |
 | gain to a 1 kHz bridge signal after power-up | 39.5 to 40.5 dB | 39.95 dB | tt | six blocks extracted, with logic |
 | supply current | at most 180 uA | 69.8 uA | tt | six blocks extracted, with logic (transient) |
-| offset of a held code at 0 C and 70 C (project row) | at most 0.5 mV | 0.223 mV | slow_mos_fast_passives, seed 4 | six blocks extracted |
-| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.074 mV (0.036 to 0.074) | fast_cold | core, bias and DAC extracted |
-| carry step over the mean step (project row) | at most 1.2 | 1.104 (0.968 to 1.104) | tt, seed 2 | core, bias and DAC extracted |
-| model noise against the transistors | within 1 dB | -0.0005 dB | fast_cold | model against the extractions |
+| offset of a held code at 0 C and 70 C (project row) | at most 0.5 mV | 0.150 mV (0.004 to 0.150) | slow_mos_fast_passives, seed 3 | six blocks extracted |
+| held-code drift of the trim over 15 K (project row) | at most 0.16 mV | 0.073 mV (0.045 to 0.073) | slow_mos_fast_passives | core, bias and DAC extracted |
+| carry step over the mean step (project row) | at most 1.2 | 1.002 (0.959 to 1.002) | tt, seed 4 | core, bias and DAC extracted |
+| model noise against the transistors | within 1 dB | -0.0004 dB | fast_cold | model against the extractions |
 | calibration yield at 0.5 mV (stretch) | none | 100 % of 100000 draws | every corner | model |
-| calibration yield at 0.1 mV (reported) | none | 98.0 % (98.0 to 99.9) | fast_cold | model |
-| residual that 99.9 % of the draws stay within (reported) | none | 0.129 mV | fast_cold | model |
+| calibration yield at 0.1 mV (reported) | none | 98.1 % (98.1 to 99.9) | fast_cold | model |
+| residual that 99.9 % of the draws stay within (reported) | none | 0.127 mV | fast_cold | model |
 | one input-pair device, gate-referred noise 1 Hz to 1 kHz (reported) | none | 2.29 uV at tt (2.10 to 2.56) | | one device, schematic |
 | logic bench failures, unknown outputs after reset | 0 | 0 and 0 | | RTL in Icarus |
-| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7998.7 and 0.118 ns | | stock OpenROAD flow |
+| setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 7998.5 and 0.114 ns | | stock OpenROAD flow |
 | violations after detailed routing | 0 | 0 | | stock OpenROAD flow |
 | **chopped mode (project rows)** | | | | |
-| offset, `out - ref` over one chop period over the run's gain | at most 0.2 mV | 0.080 mV (0.003 to 0.080) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
-| gain to a 1 mV bridge step | 39.5 to 40.5 dB | 39.72 to 40.12 dB | slow_mos_fast_passives, seed 4 (low end) | six blocks extracted, with logic |
-| calibration with both searches, `cal_en` to `done` | at most 600 us | 489.7 us (489.5 to 489.7) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
-| ripple at `out`, peak to peak (reported) | none | 54.6 mV (6.2 to 54.6) | slow_mos_fast_passives, seed 2 | six blocks extracted, with logic |
-| noise 1 Hz to 1 kHz, estimate | at most 1.5 uVrms | 1.21 uVrms (0.94 to 1.21) | slow_hot | six blocks extracted (.noise, estimate) |
-| noise 0.5 to 100 Hz, estimate (reported) | none | 0.54 uVrms (0.39 to 0.54) | slow_hot | six blocks extracted (.noise, estimate) |
-| phase margin, choppers held crossed | at least 55 deg | 76.6 deg (76.6 to 84.0) | fast_cold | core, bias and DAC extracted |
+| offset, `out - ref` over one chop period over the run's gain | at most 0.2 mV | 0.124 mV (0.001 to 0.124) | slow_mos_fast_passives, seed 3 | six blocks extracted, with logic |
+| offset, read in the last 4 us of each half period | at most 0.2 mV | 0.072 mV (0.002 to 0.072) | slow_cold, seed 3 | six blocks extracted, with logic |
+| gain to a 1 mV bridge step | 39.5 to 40.5 dB | 39.72 to 40.14 dB | slow_mos_fast_passives, seed 1 (low end) | six blocks extracted, with logic |
+| calibration with both searches, `cal_en` to `done` | at most 600 us | 489.6 us (489.5 to 489.6) | tt, seed 1 | six blocks extracted, with logic |
+| ripple at `out`, peak to peak (reported) | none | 54.4 mV (3.2 to 54.4) | slow_mos_fast_passives, seed 1 | six blocks extracted, with logic |
+| the two phases' settled readings apart at `out` (reported) | none | 11.9 mV (0.17 to 11.9) | slow_hot, seed 4 | six blocks extracted, with logic |
+| noise 1 Hz to 1 kHz, estimate | at most 1.5 uVrms | 1.17 uVrms (0.92 to 1.17) | slow_hot | six blocks extracted (.noise, estimate) |
+| noise 0.5 to 100 Hz, estimate (reported) | none | 0.46 uVrms (0.35 to 0.46) | slow_hot | six blocks extracted (.noise, estimate) |
+| phase margin, choppers held crossed | at least 55 deg | 82.9 deg (82.9 to 88.7) | fast_cold | core, bias and DAC extracted |
 | closed-loop gain, choppers held crossed | 39.5 to 40.5 dB | 39.75 to 40.11 dB | slow_mos_fast_passives (low end) | six blocks extracted (transient) |
-| offset one code leaves when chopped, nominal devices (reported) | none | -0.024 to +0.421 mV | slow_mos_fast_passives (high end) | core, bias and DAC extracted |
+| offset one code leaves when chopped, nominal devices (reported) | none | -0.118 to +0.420 mV | slow_mos_fast_passives (high end) | core, bias and DAC extracted |
+| **power-down (project rows)** | | | | |
+| supply current with `pd` high | at most 0.1 uA | 0.023 uA (0.0006 to 0.023) | fast_cold | six blocks extracted, kit cells |
+| wake-up time to within 5 mV at `out` | at most 50 us | 19.1 us (5.6 to 19.1) | slow_mos_fast_passives | six blocks extracted, kit cells |
+| settled output after wake-up against an operating point, input-referred | at most 0.01 mV | 0.00005 mV | tt | six blocks extracted, kit cells |
+| standby current of the logic, estimate (reported) | none | 248 nA | slow Liberty corner | stock flow's power report |
 
-The chopped noise is an estimate: .noise of the closed loop with the choppers straight, each chopped device (pair, loads, degeneration, trim DAC) taken at its density at 50 kHz across the band. A seeded flicker transient outside CI (`make flicker-transient`, schematic, tt, with the netlists and scripts of f89f876, which the later commits did not change) gives 2.615 uVrms straight and 0.154 uVrms chopped for the pair's flicker alone from 10 Hz to 1 kHz. [The datasheet](doc/datasheet.md) describes the chopped mode, its calibration with two searches and its ripple, which is set by the charge the drains carry across at each edge rather than by the two codes.
+The chopped noise is an estimate: .noise of the closed loop with the choppers straight, each chopped device (pair, loads, degeneration, trim DAC) taken at its density at 50 kHz across the band. A seeded flicker transient outside CI (`make flicker-transient`, schematic, tt, with the netlists and scripts of f89f876, before the loads were redrawn) gives 2.615 uVrms straight and 0.154 uVrms chopped for the pair's flicker alone from 10 Hz to 1 kHz. [The datasheet](doc/datasheet.md) describes the chopped mode, its calibration with two searches, how to read its output so that the spikes at the chop edges drop out, and the power-down mode with its sequence and the average supply current against the reading rate.
 
 Each drawn block's own configuration has zero DRC errors, an LVS match and its locked row on its extraction at the four corners of its lock, with the other blocks as schematics:
 
 | Configuration | Locked row on the extraction | Project rows on the extraction | Planted fault |
 |---|---|---|---|
-| `ota_core` | pm 76.8 deg, ugb 5.51 MHz | none | tie_strip, caught by `make rules` |
-| `trim_dac` | trim reach 4.61 mV | carry step 0.94 (0.83 to 0.94) | none; the divider fault of `sonzero` is drawn through `make layout` |
-| `comparator` | offset after calibration 0.101 mV | threshold at its own inputs 0.28 mV, fast_cold (0.11 to 0.28) (at most 2.5 mV) | comparator_latch_wire, caught by threshold |
+| `ota_core` | pm 83.2 deg, ugb 4.88 MHz | none | tie_strip, caught by `make rules` |
+| `trim_dac` | trim reach 4.68 mV | carry step 1.057 (0.943 to 1.057) | trim_divider_output, caught by trim_up |
+| `comparator` | offset after calibration 0.082 mV | threshold at its own inputs 0.28 mV, fast_cold (0.11 to 0.28) (at most 2.5 mV) | comparator_latch_wire, caught by threshold |
 | `input_switch` | noise 3.78 uVrms | none (see R22 of `doc/design_review.rst`) | none |
-| `feedback` | gain 39.76 to 40.11 dB | none | none |
-| `bias` | ugb 5.65 MHz | tail 8.15 uA and second stage 40.9 uA at tt (within 5 % of 8 and 40 uA) | none |
+| `feedback` | gain 39.76 to 40.10 dB | none | none |
+| `bias` | ugb 4.95 MHz | tail 8.15 uA and second stage 40.9 uA at tt (within 5 % of 8 and 40 uA) | none; the power-down switch fault of `sonzero` is drawn through `make layout` |
 
-The carry step reads differently in `trim_dac` and in `sonzero` because a fixed seed gives a different draw in a netlist of different content (the core is a schematic in one and extracted in the other), so their four samples are different draws.
+The carry step reads differently in `trim_dac` and in `sonzero` because a fixed seed gives a different draw in a netlist of different content (the core is a schematic in one and extracted in the other, and the whole circuit's blocks lose their dummies), so their four samples are different draws.
 
-The planted faults of `signoff/sonzero.toml` and of the drawn blocks were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two on the redrawn DAC (trim_up), a controller with one settling period a bit (logic_bench), CH2's crossed switches wired as the straight ones on the redrawn core (gain_crossed), the comparator's latch output drawn 13 um longer on one side (threshold), and the core's tie strip left out (`make rules`). On every drawn block `make rules` put each N+ area within 14.7 um of a substrate tie (LU.b, worst in the trim DAC) and found no wide-metal spacing error.
+The planted faults of `signoff/sonzero.toml` and of the drawn blocks were caught: the nulling resistor's replica on the rebuilt extraction (pm), a trim reference with one divider output instead of two on the redrawn DAC (trim_up, in the DAC's own configuration), a controller with one settling period a bit (logic_bench), CH2's crossed switches wired as the straight ones on the redrawn core (gain_crossed), the bias block without its power-down reference switch (pd_current), the comparator's latch output drawn 13 um longer on one side (threshold), and the core's tie strip left out (`make rules`). On every drawn block `make rules` put each N+ area within 14.7 um of a substrate tie (LU.b, worst in the trim DAC) and found no wide-metal spacing error.
 
-The offset after calibration is the residual of the search. The search cell moves the threshold by half a step, but the comparator's own offset, referred to the input, and the carry step widen it: over the model's drawn cases the largest residual for a code inside the range is 0.164 mV at slow_hot (0.122 to 0.164 over the corners) (`model`, cal_residual_max_in_range_mv), and 99.9 % of the cases stay within 0.129 mV. The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
+The offset after calibration is the residual of the search. The search cell moves the threshold by half a step, but the comparator's own offset, referred to the input, and the carry step widen it: over the model's drawn cases the largest residual for a code inside the range is 0.158 mV at fast_cold (0.109 to 0.158 over the corners) (`model`, cal_residual_max_in_range_mv), and 99.9 % of the cases stay within 0.127 mV. The offset at the reset code is measured with the search cell already in place, so it contains up to three quarters of a step of trim and is not the amplifier's untrimmed offset.
 
-Every row of the specification is measured and met, in the straight mode with the new core. `signoff/pending` holds one row, the kit's LU.b check, which flags an N+ shape only when all of it lies beyond 20 um of a tie: with the tie strip left out it now flags the chopper switches but still passes the load row's N+ at 22.6 um, and `make rules` stands in. `doc/crossings.md` has the figures at eight crossings of the supply, temperature and process ranges from an earlier commit (e240a92) with only the core extracted (`make crossings`, outside CI); they were not run again with every block drawn or with the choppers.
+Every row of the specification is measured and met, in the straight mode. `signoff/pending` holds two rows. One is the kit's LU.b check, which flags an N+ shape only when all of it lies beyond 20 um of a tie: with the tie strip left out it flags the chopper switches but still passes the load row's N+ at 22.6 um, and `make rules` stands in. The other is the standby current at two crossings outside CI, 0.148 and 0.181 uA at ff and 70 C against the 0.1 uA of pd_current, which the six corners of CI meet (0.023 uA at worst). `doc/crossings.md` has every bench at eight crossings of the supply, temperature and process ranges with every block drawn (`make crossings`, outside CI).
 
-CI's time fell from 190.6 CPU-minutes (f89f876, 39.2 min of wall time on 8 cores) to 109.5 (6972c51, 18.9 min), under the budget of 120 CPU-minutes. The margin is thin: the two clean-clone runs before it, with the same benches but for the earlier calibration start, a saved operating point and the reading time of one reported figure, printed 121.5 (5b30a16) and 128.0 CPU-minutes (4c3ebe4), and benches that did not change at all took 0.65 to 1.3 times as long from one run to the next on this machine (`input_range` 190 s in one run and 124 s in the next). On a 2-core machine the work needs about 55 to 65 min. The cuts, each checked against the old settings figure by figure (`doc/failures.md`): the `trim` bench walks its 64 codes in one transient instead of a DC sweep that needed gmin stepping at every code (and had reached false points on KLU); the three benches with the logic in d_cosim keep ngspice's usual truncation tolerance (trtol 7, which ngspice lowers to 1 when XSPICE devices are present) with a tenfold tighter charge tolerance, so that the comparator's latch is stepped at least as finely as before; `chopped` runs on KLU; `offset_held` takes its gains from two-point sweeps and needs no operating point of its own; `calibration` starts 40 us earlier; `make test` draws the blocks once for the rules and the sign-off. Tried and dropped: trtol 7 alone (the latch resolved -5.2 mV the wrong way at tt, seed 1), a charge tolerance of 3e-15 C (d_cosim stopped at fast_cold), larger time steps in the trim staircase (runs stopped at a count), and a pulse clock in `chopped` (slower). The next cut that the plan names, the 72 shorted dummies left out of the simulated netlists, gave 13 % less time on one `chopped` run outside CI; it needs extracted netlists of the project's own and is not built.
+CI's CPU time stays under the budget of 120 CPU-minutes with the power-down bench, the held offset's sixth corner and its faults. The cuts (`doc/failures.md`): the whole-circuit benches simulate the extractions without their 72 shorted dummies, which took a quarter off a `calibration` run; the DAC's divider fault runs in the DAC's own configuration; `crossed` runs on KLU; and `make test` runs three simulations at once on an 8-core machine, because eight at once made each run up to 1.5 times slower (a `chopped` run took 62 CPU-seconds with three at once and 87 to 110 s in a CI run with eight). The printed total did not fall as far as that suggests, and it still moves from run to run on this machine by about 10 %: clean-clone runs of the same simulations printed 110.3 (a46723a) and 119.6 CPU-minutes (7fadb11) with four at once, and 117.7 (010f05a) with three, so the budget is met with little margin. On a 2-core machine the work runs two simulations at once and needs about 60 to 70 min.
 
-The table gives the CPU-seconds of each bench in the run at 6972c51, summed over its run folders from each folder's start and end times (every ngspice run is one thread, and a fault's reruns are listed under the fault). They add up to 6449 s; the rest of the 6573 s that `.ci/run` printed (109.5 min) went to the installs, the builds, the Python tests, `make rules`, DRC, LVS and extraction.
+The table gives the CPU-seconds of each bench in the run at 010f05a from `python3 doc/cpu_table.py build/signoff --printed S`: ngspice's own CPU time of each run's analyses (each deck prints it with `rusage time`), and for the command benches the time from the start to the end of their run. The rest of what `.ci/run` printed went to the installs, the builds, the Python tests, `make rules`, the blocks' drawing and extraction, DRC, LVS and the netlists' loading.
 
 | Configuration | Bench | Runs | CPU-s |
 |---|---|---|---|
-| `sonzero` | chopped | 20 | 1487 |
-| `sonzero` | calibration | 16 | 1103 |
-| `sonzero` | trim | 9 | 460 |
-| `sonzero` | offset_held | 20 | 376 |
-| `sonzero` | trim, fault trim_divider_output | 5 | 357 |
-| `sonzero` | model | 5 | 343 |
-| `sonzero` | chop_noise | 5 | 244 |
-| `sonzero` | closed_loop | 5 | 206 |
-| `sonzero` | function | 1 | 171 |
-| `sonzero` | input_range | 5 | 124 |
-| `sonzero` | flow | 1 | 112 |
-| `sonzero` | crossed, fault ch2_crossed_straight | 5 | 105 |
-| `sonzero` | loop, fault replica_ratio | 5 | 101 |
-| `sonzero` | loop | 5 | 76 |
-| `sonzero` | crossed | 5 | 53 |
-| `sonzero` | flicker_pmos, logic, logic with fault short_trial_settle | 7 | 2 |
-| `comparator` | calibration | 16 | 615 |
-| `comparator` | comparator, and with fault comparator_latch_wire | 8 | 40 |
-| `trim_dac` | trim | 8 | 246 |
-| `feedback` | closed_loop | 4 | 87 |
-| `ota_core` | loop | 4 | 54 |
-| `bias` | loop, bias_op | 5 | 51 |
-| `input_switch` | closed_loop | 4 | 36 |
+| `sonzero` | chopped | 20 | 1693 |
+| `sonzero` | calibration | 16 | 929 |
+| `sonzero` | model (start to end) | 6 | 476 |
+| `sonzero` | offset_held | 24 | 447 |
+| `sonzero` | trim | 10 | 340 |
+| `sonzero` | chop_noise | 6 | 201 |
+| `sonzero` | function | 1 | 196 |
+| `sonzero` | closed_loop | 6 | 145 |
+| `sonzero` | flow (start to end) | 1 | 128 |
+| `sonzero` | input_range | 6 | 117 |
+| `sonzero` | power_down | 6 | 76 |
+| `sonzero` | power_down, fault bias_pd_switch | 6 | 64 |
+| `sonzero` | loop | 6 | 53 |
+| `sonzero` | loop, fault replica_ratio | 6 | 52 |
+| `sonzero` | crossed | 6 | 29 |
+| `sonzero` | crossed, fault ch2_crossed_straight | 6 | 22 |
+| `sonzero` | logic (start to end) | 1 | 1 |
+| `sonzero` | logic, fault short_trial_settle (start to end) | 1 | 1 |
+| `sonzero` | flicker_pmos | 6 | 0 |
+| `bias` | loop | 4 | 29 |
+| `bias` | bias_op | 1 | 2 |
+| `comparator` | calibration | 16 | 638 |
+| `comparator` | comparator, fault comparator_latch_wire | 4 | 27 |
+| `comparator` | comparator | 4 | 23 |
+| `feedback` | closed_loop | 4 | 77 |
+| `input_switch` | closed_loop | 4 | 26 |
+| `ota_core` | loop | 4 | 40 |
+| `trim_dac` | trim | 8 | 240 |
+| `trim_dac` | trim, fault trim_divider_output | 4 | 121 |
+| | the rest: installs, builds, tests, rules, DRC, LVS, extraction | | 873 |
+| | total, as `.ci/run` printed it | | 7065 |
 
 ## Recalibration
 
-The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together. Its worst offset is 0.223 mV (slow_mos_fast_passives, seed 4, calibrated at 70 C and held at 0 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The worst drift rate is about 2.8 uV/K (the same run); the trim's own part is at most 0.074 mV over 15 K (`trim`, drift_15k_mv, fast_cold). To hold the 0.2 mV stretch bar, the host must pulse `cal_en` again once the patch has moved 30 K from the temperature of the last calibration: the residual after the search is at most 0.111 mV in the calibration bench, and 2.8 uV/K over 30 K adds about 0.084 mV.
+The code found at start-up is held until the next `cal_en`. The `offset_held` bench finds the code at the corner's temperature by the search rule of `cal_ctrl` and holds it while the whole circuit, with its mismatch draw, goes to 0 C and to 70 C; this covers the amplifier's own offset drift and the trim's drift together, at six corners including fast_cold_lv (ff, 1.08 V, slow passives), where the first circuit's loads left saturation as they warmed. Its worst offset is 0.150 mV (slow_mos_fast_passives, seed 3, calibrated at 70 C and held at 0 C), so the offset stays within the 0.5 mV limit over the whole 0 to 70 C range without a new calibration. The largest change over 70 K is 0.090 mV (the same run), about 1.3 uV/K; the trim's own part is at most 0.073 mV over 15 K (`trim`, drift_15k_mv). The stretch bar of 0.2 mV holds over the whole range too: the residual after the search is at most 0.102 mV in the calibration bench, and that plus the largest change is 0.192 mV. A host that wants margin on the stretch bar pulses `cal_en` again once the patch has moved 40 K from the temperature of the last calibration.
 
 ## Blocks
 
-Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at commit 7fadb11. `doc/layout.png` shows the six blocks side by side.
+Every analog block is drawn by a short KLayout script in `layout/` that reads its devices and their sizes from the block's netlist, and every whole-circuit bench simulates the six C extractions. Areas are the drawing scripts' boxes, from `make layout` at commit 010f05a. `doc/layout.png` shows the six blocks side by side.
 
 | Block | Drawn | Area | File | Function |
 |---|---|---|---|---|
