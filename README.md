@@ -22,7 +22,7 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 010f05a, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn. Every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`) with the shorted dummies left out (`layout/lean.py`, signoff's key `extracted`; the head of each run's `cells.spice` says "extracted by the project" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The blocks' own configurations simulate Magic's extraction as it is. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the corners of its row in `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold, slow_mos_fast_passives and fast_cold_lv for most rows; the first four for the specification's calibration rows; the first five for the chopped mode) and, where a row has samples, over four mismatch seeds. The run took 47.2 min of wall time on 8 cores, of which `make test` used three at a time, and 117.7 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end).
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 010f05a, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn. Every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`) with the shorted dummies left out (`layout/lean.py`, signoff's key `extracted`; the head of each run's `cells.spice` says "extracted by the project" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The blocks' own configurations simulate Magic's extraction as it is. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the corners of its row in `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold, slow_mos_fast_passives and fast_cold_lv for most rows; the first four for the specification's calibration rows; the first five for the chopped mode) and, where a row has samples, over four mismatch seeds. The run took 47.2 min of wall time on 8 cores, of which `make test` used three at a time, and 117.7 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end). The commit after it (5581fd3) changes the documents, their PNG files and, in `doc/plot_datasheet.py`, two helpers that the plots share (its tests pass with `python3 -m pytest -q tests`, 228 passed); CI was not run again on it.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The offset after calibration is the residual of the search. The search cell move
 
 Every row of the specification is measured and met, in the straight mode. `signoff/pending` holds two rows. One is the kit's LU.b check, which flags an N+ shape only when all of it lies beyond 20 um of a tie: with the tie strip left out it flags the chopper switches but still passes the load row's N+ at 22.6 um, and `make rules` stands in. The other is the standby current at two crossings outside CI, 0.148 and 0.181 uA at ff and 70 C against the 0.1 uA of pd_current, which the six corners of CI meet (0.023 uA at worst). `doc/crossings.md` has every bench at eight crossings of the supply, temperature and process ranges with every block drawn (`make crossings`, outside CI).
 
-CI's CPU time stays under the budget of 120 CPU-minutes with the power-down bench, the held offset's sixth corner and its faults. The cuts (`doc/failures.md`): the whole-circuit benches simulate the extractions without their 72 shorted dummies, which took a quarter off a `calibration` run; the DAC's divider fault runs in the DAC's own configuration; `crossed` runs on KLU; and `make test` runs three simulations at once on an 8-core machine, because eight at once made each run up to 1.5 times slower (a `chopped` run took 62 CPU-seconds with three at once and 87 to 110 s in a CI run with eight). The printed total did not fall as far as that suggests, and it still moves from run to run on this machine by about 10 %: clean-clone runs of the same simulations printed 110.3 (a46723a) and 119.6 CPU-minutes (7fadb11) with four at once, and 117.7 (010f05a) with three, so the budget is met with little margin. On a 2-core machine the work runs two simulations at once and needs about 60 to 70 min.
+CI's CPU time stays under the budget of 120 CPU-minutes with the power-down bench, the held offset's sixth corner and its faults. The cuts (`doc/failures.md`): the whole-circuit benches simulate the extractions without their 72 shorted dummies, which took a quarter off a `calibration` run; the DAC's divider fault runs in the DAC's own configuration; `crossed` runs on KLU; and `make test` runs three simulations at once on an 8-core machine, because eight at once made each run up to 1.5 times slower (a `chopped` run took 62 CPU-seconds with three at once and 87 to 110 s in a CI run with eight). The printed total did not fall as far as that suggests, and it still moves from run to run on this machine by about 10 %: clean-clone runs of the same simulations printed 110.3 (a46723a) and 119.6 CPU-minutes (7fadb11) with four at once, and 117.7 (010f05a) with three, so the budget is met with little margin. The trim bench's operating points are real ones at every corner: no configuration's log of this run has signoff's note of a transient fallback, which the old DC sweep had at tt and slow_mos_fast_passives. The held-offset search still solves each of its points from scratch, because ngspice starts every operating point and every sweep afresh; the ways tried to start from the last point are in `doc/failures.md`. On a 2-core machine the work runs two simulations at once and needs about 60 to 70 min.
 
 The table gives the CPU-seconds of each bench in the run at 010f05a from `python3 doc/cpu_table.py build/signoff --printed S`: ngspice's own CPU time of each run's analyses (each deck prints it with `rusage time`), and for the command benches the time from the start to the end of their run. The rest of what `.ci/run` printed went to the installs, the builds, the Python tests, `make rules`, the blocks' drawing and extraction, DRC, LVS and the netlists' loading.
 
