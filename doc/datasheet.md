@@ -180,7 +180,7 @@ The slowest node on wake-up is the trim DAC's unit bias `vbt`, which drives abou
 
 A search under way when `pd` is taken is abandoned: `done` and `sat` go low and chopping stays off until the next complete calibration, so a new straight code never pairs with an old crossed one. The DAC then holds the straight code of the last straight search that ran to its end: if `pd` arrives during the straight search, the code of the previous calibration (32 after a reset), and if it arrives during the crossed search, the new straight code. A `cal_en` that rises in power-down, or is still high at the wake edge, is ignored; to start a calibration it must be low at the wake edge and rise after it, which also ignores a rise in the two periods just before the wake edge. A change of `chop_en` in power-down acts at the third edge after the wake edge. `rst_n` acts as in normal operation. The logic bench checks each of these cases, and that the gated flops see no clock edge while `pd` is high.
 
-The `power_down` bench runs the analog path with its kit cells and the code held at 59, where an error of the unit current shows most, from the operating point solved with `pd` high (the state after a long sleep). Its reference is a kit PMOS mirror on a supply of its own, so its current is not counted as the IP's. It averages the supply current with `pd` high, lets `pd` fall at 10 us and reads how long `out - ref` takes to stay within 5 mV (0.05 mV at the input) of its final value, then compares that value with an operating point solved with `pd` low at the same code.
+The `power_down` bench runs the analog path with its kit cells and the code held at 59, where an error of the unit current shows most, from the operating point solved with `pd` high (the state after a long sleep), with one comparator strobe at 0.5 us that resolves the latch as the last decision before power-down would. Its reference is a kit PMOS mirror on a supply of its own, so its current is not counted as the IP's. It averages the supply current with `pd` high, lets `pd` fall at 10 us and reads how long `out - ref` takes to stay within 5 mV (0.05 mV at the input) of its final value, then compares that value with an operating point solved with `pd` low at the same code.
 
 | Row | Limit | Worst (range over six corners) | Where |
 |---|---|---|---|
@@ -188,9 +188,9 @@ The `power_down` bench runs the analog path with its kit cells and the code held
 | wake-up time, `pd` falling until `out - ref` stays within 5 mV of its final value | at most 50 us | 19.1 us (5.6 to 19.1) | slow_mos_fast_passives |
 | final `out - ref` after wake-up minus the operating point with `pd` low, over the gain of 100 | at most 0.01 mV | 0.00005 mV | tt |
 
-These come from the CI run named under Results, six blocks extracted with the kit cells. The wake-up waveform at slow_mos_fast_passives (figure below) shows `out - ref` swing to about -260 mV as `pd` falls and the output stage wakes before the bias settles, rise within 3 to 4 us to most of its level, and then follow the tail of `vbt` into the 5 mV window; no operating point fell back to a transient one. The wake-up from the state after a long sleep is also the start-up of every self-biased branch at every corner. At the crossings of the ranges outside CI (`doc/crossings.md`) the wake-up takes at most 21.2 us, but the standby current reaches 0.148 uA at ff, 1.08 V, 70 C and 0.181 uA at ff, 1.32 V, 70 C, over the 0.1 uA of the row. That current is the subthreshold leakage of every block's thin devices and of the kit cells, and it is listed as open in `signoff/pending`.
+These come from the CI run named under Results, six blocks extracted with the kit cells. The wake-up waveform at slow_mos_fast_passives (figure below) shows `out - ref` swing to about -260 mV as `pd` falls, rise within 3 to 4 us to most of its level, and then follow the tail of `vbt` into the 5 mV window; no operating point fell back to a transient one. The wake-up from the state after a long sleep is also the start-up of every self-biased branch at every corner. At the crossings of the ranges outside CI (`doc/crossings.md`) the wake-up takes at most 21.2 us, but the standby current reaches 0.148 uA at ff, 1.08 V, 70 C and 0.181 uA at ff, 1.32 V, 70 C, over the 0.1 uA of the row. That current is the subthreshold leakage of every block's thin devices and of the kit cells, and it is listed as open in `signoff/pending`.
 
-The logic's standby current is an estimate from the stock flow's power report with the gated flops idle and the `pd` synchroniser, the clock gate and their clock buffers running at 100 kHz: 94 nA at the kit's typical Liberty corner (1.2 V, 25 C) and 248 nA at its slow one (1.08 V, 125 C), 75 to 92 % of it the cells' leakage. The kit has no Liberty corner at 70 C, so the figure at the top of the IP's range lies between the two. The IP's standby current is therefore about 0.10 uA at tt (7.6 nA analog and 94 nA logic), and at most 0.27 uA with the worst analog corner and the slow Liberty corner together.
+The logic's standby current is an estimate from the stock flow's power report with the gated flops idle and the `pd` synchroniser, the clock gate and their clock buffers running at 100 kHz: 94 nA at the kit's typical Liberty corner (1.2 V, 25 C) and 248 nA at its slow one (1.08 V, 125 C), 75 to 91 % of it the cells' leakage (the flow's reports in the CI run; the row prints the worst). The kit has no Liberty corner at 70 C, so the figure at the top of the IP's range lies between the two. The IP's standby current is therefore about 0.10 uA at tt (7.6 nA analog and 94 nA logic), and at most 0.27 uA with the worst analog corner and the slow Liberty corner together.
 
 Each reading costs the awake current (64.3 uA at tt, the analog path in `power_down`) for the wake-up time and the reading itself. With the worst wake-up time, 10 us of reading and the worst standby figures above, one reading a second averages 0.27 uA, ten readings 0.29 uA and a thousand 2.1 uA; with the figures at tt the same rates give 0.10, 0.11 and 1.3 uA. The standby current, and with it the logic's leakage, sets the cost up to about 100 readings a second.
 
