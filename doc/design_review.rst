@@ -148,7 +148,7 @@ The plan was reviewed against the specification before any design work, by readi
      - The logic's clock set the IP's standby current: 37 flops clocked at 100 kHz in power-down, about 0.09 to 0.14 uA from the kit's Liberty figures.
      - serious
      - The logic's clock is gated with ``sg13g2_lgcp_1``, leaving the two ``pd`` flops running; clock-tree synthesis no longer balances the gate's insertion delay, which had put nine buffers on the running clock. The leakage of the logic's cells remains the larger share, and the datasheet names the IP's standby current as an estimate.
-     - The logic bench checks at every edge that the gated clock has no edge while ``pd`` is high (failures 0 in the CI run at 010f05a). The flow's power report with the gated flops idle (``logic_standby``): 248 nA at the slow Liberty corner (1.08 V, 125 C), 94 nA at the typical one, 75 to 92 % of it leakage, against the few tens of nA the plan had counted.
+     - The logic bench checks at every edge that the gated clock has no edge while ``pd`` is high (failures 0 in the CI run at 010f05a). The flow's power report with the gated flops idle (``logic_standby``): 248 nA at the slow Liberty corner (1.08 V, 125 C), 94 nA at the typical one, 75 to 91 % of it leakage, against the few tens of nA the plan had counted.
    * - R28
      - A flat extraction of the assembled macro would break the chopped noise estimate and the model, which find devices by their block's path.
      - serious

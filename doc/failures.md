@@ -189,7 +189,7 @@ The `power_down` bench starts from the operating point with `pd` high, where mos
 
 ## Clock gate and the logic's standby current
 
-Synthesis and simulation take the kit's clock gate `sg13g2_lgcp_1` from the kit's own Verilog. Icarus prints a "sorry" for every edge-sensitive path in the rest of the library, so the logic bench cuts out that one module; Verilator needs the kit model's specify blocks ignored and a time scale for our modules, and vlnggen then names its output after the kit's UDP file. In the stock flow, clock-tree synthesis balanced the gate's insertion delay with three delay buffers and a subtree of four buffers on the clock that keeps running in power-down, about a fifth of the logic's standby current; the tree is now built without insertion-delay balancing, and hold is still met. The logic's standby estimate is 94 nA at the typical Liberty corner and 248 nA at the slow one (1.08 V, 125 C), 75 to 92 % of it leakage, against the few tens of nA that a count of cells had suggested.
+Synthesis and simulation take the kit's clock gate `sg13g2_lgcp_1` from the kit's own Verilog. Icarus prints a "sorry" for every edge-sensitive path in the rest of the library, so the logic bench cuts out that one module; Verilator needs the kit model's specify blocks ignored and a time scale for our modules, and vlnggen then names its output after the kit's UDP file. In the stock flow, clock-tree synthesis balanced the gate's insertion delay with three delay buffers and a subtree of four buffers on the clock that keeps running in power-down, about a fifth of the logic's standby current; the tree is now built without insertion-delay balancing, and hold is still met. The logic's standby estimate is 94 nA at the typical Liberty corner and 248 nA at the slow one (1.08 V, 125 C), 75 to 91 % of it leakage, against the few tens of nA that a count of cells had suggested.
 
 ## Held-offset search from scratch at every code
 
