@@ -24,12 +24,17 @@ class ReportError(Exception):
     pass
 
 
-def read_metric(path, key):
+def report_text(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path} is missing")
+    return path.read_text()
+
+
+def read_metric(path, key):
+    text = report_text(path)
     try:
-        metrics = json.loads(path.read_text())
+        metrics = json.loads(text)
     except json.JSONDecodeError as error:
         raise ReportError(f"{path} is not JSON: {error}") from None
     value = metrics.get(key) if isinstance(metrics, dict) else None
@@ -40,11 +45,8 @@ def read_metric(path, key):
 
 def read_corner_slack(path):
     """Lines of 'CORNER CHECK SLACK', each corner and check exactly once."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing")
     slack = {}
-    for line in path.read_text().splitlines():
+    for line in report_text(path).splitlines():
         if not line.strip():
             continue
         match = re.fullmatch(rf"(\w+) (\w+) ({NUMBER})", line.strip())
@@ -62,10 +64,7 @@ def read_corner_slack(path):
 
 def read_route_violations(log_path):
     """The count that the detailed router gives after its last iteration."""
-    log_path = Path(log_path)
-    if not log_path.is_file():
-        raise ReportError(f"{log_path} is missing")
-    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", log_path.read_text())
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.", report_text(log_path))
     if not counts:
         raise ReportError(f"{log_path} gives no violation count")
     return int(counts[-1])
@@ -73,10 +72,7 @@ def read_route_violations(log_path):
 
 def read_standby_na(path, corner):
     """Total power of a report_power run over the supply on its first line, in nA."""
-    path = Path(path)
-    if not path.is_file():
-        raise ReportError(f"{path} is missing")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    lines = [line.strip() for line in report_text(path).splitlines() if line.strip()]
     header = re.fullmatch(rf"corner (\w+) supply ({NUMBER}) V", lines[0]) if lines else None
     if not header or header.group(1) != corner:
         raise ReportError(f"{path}: no supply line for corner {corner}")
