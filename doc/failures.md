@@ -206,3 +206,11 @@ Two cheaper transients did not hold. A trim staircase of 2.5 us a code stopped w
 ## CI at f3e3a28: a trim sample stopped at node iref, and 130.3 CPU-minutes
 
 The first clean-clone run with the power-down mode failed on one run: `trim` at tt, seed 2, stopped with "timestep too small" at 80 us, the count into code 16, with "trouble with node iref". The bias block's reference switch now sits between the bench's ideal 5 uA source and the mirror, which leaves the pin node with only the switch's junction capacitance. 100 fF on the pin and 40 iterations a time point did not help; a reference of kit devices, a PMOS mirror on a supply of its own as in `power_down`, passed (carry 0.959 at that seed), and the trim bench uses it now. The run also printed 130.3 CPU-minutes. `crossed` at fast_cold had taken 140 s against about 11 at the other corners, and its planted fault's reruns 447 s: on the default solver the straight operating point needed dynamic gmin stepping, then true gmin stepping, then source stepping (101 s in a rerun), while on KLU it took 3 s with the gain the same to 0.002 dB, so `crossed` runs on KLU. Each run also took longer with all eight cores busy: `chopped` at tt, seed 1 took 62 s with three runs at once, 71 to 83 s with four and 87 to 110 s in CI, so `make test` now runs three simulations at once on an 8-core machine. The next clean-clone run, with half the cores, printed 110.3 CPU-minutes, and one more of nearly the same code 119.6.
+
+## A strobe at sf, 1.08 V, 70 C stopped at a charge tolerance of 1e-15 C
+
+In `make crossings`, one `calibration` sample at sf_hot (seed 4) stopped with "timestep too small" in a strobe at 255 us, on KLU and on the default solver alike. With trtol 1, with trtol 5, or with a charge tolerance of 5e-16 C the run finished on code 29 with the same offset to 1e-6 mV. The three whole-circuit benches with the logic now run at 5e-16 C, which took about as long as 1e-15 C at tt (44.7 against 47.3 s for `calibration`, 63.8 against 60.6 s for `chopped`).
+
+## Standby current over 0.1 uA at the fast hot crossings
+
+`make crossings` read a standby current of 0.148 uA at ff, 1.08 V, 70 C and 0.181 uA at ff, 1.32 V, 70 C, against 0.023 uA at worst over the six corners of CI. By supply pin at 1.32 V the trim DAC drew 37 nA, the input switch 36, the chop driver 30, the comparator 21, the bias 13, the OTA 9 and the ten kit buffers about 35: subthreshold leakage of thin devices and kit cells in every block, with no block holding enough of it to mend the figure alone. It is not mended and stays in `signoff/pending` (pd_current_fast_hot).
