@@ -22,7 +22,7 @@ Sonzero is a self-calibrating, low-noise 40 dB preamplifier for the skin-tempera
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 010f05a, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn. Every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`) with the shorted dummies left out (`layout/lean.py`, signoff's key `extracted`; the head of each run's `cells.spice` says "extracted by the project" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The blocks' own configurations simulate Magic's extraction as it is. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the corners of its row in `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold, slow_mos_fast_passives and fast_cold_lv for most rows; the first four for the specification's calibration rows; the first five for the chopped mode) and, where a row has samples, over four mismatch seeds. The run took 47.2 min of wall time on 8 cores, of which `make test` used three at a time, and 117.7 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end). The commits after it (5581fd3, 5445ee7 and the closing notes) change the documents, their PNG files and, in `doc/plot_datasheet.py`, two helpers that the plots share (its tests pass with `python3 -m pytest -q tests`, 228 passed); CI was not run again on it.
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 010f05a, run on 2026-12-26: all seven configurations ended SIGNOFF PASS. Every analog block is drawn. Every bench of `signoff/sonzero.toml` simulates each block that it holds from its C extraction (Magic, `parasitics = "c"`) with the shorted dummies left out (`layout/lean.py`, signoff's key `extracted`; the head of each run's `cells.spice` says "extracted by the project" for each block): `loop` and `trim` hold the core, the bias and the DAC, the other benches all six, and `flicker_pmos` one kit device. The blocks' own configurations simulate Magic's extraction as it is. The kit's standard cells (the buffers and the chop driver's cells) come from their SPICE netlists, and the calibration logic runs in d_cosim where the row says so. signoff's table labels these rows "met on the schematic"; the netlists of the runs (`cells.spice` of each run folder) hold the extractions, so that label does not describe them. Each figure is the worst over the corners of its row in `signoff/sonzero.toml` (tt, slow_hot, slow_cold, fast_cold, slow_mos_fast_passives and fast_cold_lv for most rows; the first four for the specification's calibration rows; the first five for the chopped mode) and, where a row has samples, over four mismatch seeds. The run took 47.2 min of wall time on 8 cores, of which `make test` used three at a time, and 117.7 min of CPU time (user and system time of all its processes, printed by `.ci/run` at its end). The commits after it (5581fd3, 5445ee7 and the closing notes) change the documents, their PNG files and, in `doc/plot_datasheet.py`, two helpers that the plots share (its tests pass with `python3 -m pytest -q tests`, 228 passed); a further clean-clone `.ci/run` of fde241c, which also gives `flow/flow_figures.py` one reader for its report files, passed with every figure equal, in 43.4 min and 110.2 CPU-minutes.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
