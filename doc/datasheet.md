@@ -34,7 +34,7 @@ Sonzero is a low-noise preamplifier with a gain of 40 dB for the skin-temperatur
 | rst_n | input | asynchronous reset, active low; sets the trim code to 32 |
 | cal_en | input | a rising edge starts a calibration |
 | done | output | high once a calibration has ended and its code is held |
-| sat | output | high when the calibration ended on code 0 or 63, which means the offset lies outside the trim range |
+| sat | output | high when the calibration ended on code 0 or 63, an end of the trim range, so the offset may lie beyond the range |
 | chop_en | input | high selects the chopped mode at the next calibration; low returns to the straight mode within three clock edges |
 | pd | input | high puts the analog blocks into standby and gates the logic's clock with the codes held; low wakes them, and the output settles within 20 us |
 
