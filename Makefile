@@ -60,6 +60,7 @@ build/cal_cosim.so: rtl/cal_cosim.sv rtl/cal_ctrl.sv
 # Every configuration, whole, in two lanes: the whole circuit on three quarters of the cores in use, and the
 # drawn blocks one after another on the rest, so that neither lane's long last runs leave cores idle.
 # Each run's output is printed after both lanes have ended; the last line of each is its verdict.
+# The open items of signoff/pending follow, whatever the verdicts.
 # Three eighths of the cores run at once: with all eight of an 8-core machine busy, a `chopped` run
 # took 87 to 110 CPU-seconds against 71 to 83 with four at once and 62 with three.
 CORES := $(shell echo $$(( $$(nproc) * 3 / 8 > 1 ? $$(nproc) * 3 / 8 : 1 )))
@@ -77,7 +78,9 @@ signoff: build
 	  cat build/logs/$$name.log; \
 	  test "$$(cat build/logs/$$name.status 2> /dev/null)" = 0 || status=1; \
 	  test -f build/signoff/$$name/spec/table.md && cat build/signoff/$$name/spec/table.md; \
-	done; exit $$status
+	done; \
+	echo "Open items (signoff/pending):"; sed '/^#/d; /^[[:space:]]*$$/d' signoff/pending || status=1; \
+	exit $$status
 
 # what CI runs; rules and signoff in one make, so that the blocks are drawn once for both
 test: build

@@ -214,3 +214,7 @@ In `make crossings`, one `calibration` sample at sf_hot (seed 4) stopped with "t
 ## Standby current over 0.1 uA at the fast hot crossings
 
 `make crossings` read a standby current of 0.148 uA at ff, 1.08 V, 70 C and 0.181 uA at ff, 1.32 V, 70 C, against 0.023 uA at worst over the six corners of CI. By supply pin at 1.32 V the trim DAC drew 37 nA, the input switch 36, the chop driver 30, the comparator 21, the bias 13, the OTA 9 and the ten kit buffers about 35: subthreshold leakage of thin devices and kit cells in every block, with no block holding enough of it to mend the figure alone. It is not mended and stays in `signoff/pending` (pd_current_fast_hot).
+
+## CI at 2f6beab: 163.0 CPU-minutes for the same simulations
+
+The clean-clone run of 2f6beab, whose only change from the last landed code was a line of the datasheet, passed with every configuration at SIGNOFF PASS and its tables reading the figures of 010f05a, but printed 163.0 CPU-minutes (65.3 min of wall time, three simulations at once) against 117.7. Every bench took 1.04 to 1.73 times its CPU-seconds of 010f05a (`chopped` 2417 against 1693 s, `calibration` 1314 against 929, `offset_held` 711 against 447), and the loop bench's tt run took 13.2 s of analysis alone on the idle machine afterwards, against 9.95 s within the run, so the cause is the machine's speed that day and not the work. Not mended: no bench was cut further, and the miss stays open in `signoff/pending` (`ci_cpu_budget`) and under R20 of the design review.
