@@ -111,7 +111,7 @@ The plan was reviewed against the specification before any design work, by readi
      - CI's time for the drawn blocks and the chopped mode was not budgeted, and a 2-core machine must end within 120 minutes.
      - minor
      - ``.ci/run`` prints its wall and CPU time (user and system of all its processes), and the README keeps the CPU-seconds of each bench. Benches were made cheaper, never a row's corners or seeds: 500 ns steps with reltol=1e-3 in the long transients, 20 uV steps in the input range, the chopped noise estimate and the crossed gain in benches of their own, two lanes of configurations; then the trim codes walked in one transient instead of a DC sweep, trtol 7 with a tenfold tighter charge tolerance in the three benches with the logic in d_cosim, KLU in ``chopped``, two-point sweeps in ``offset_held`` and an earlier calibration in ``calibration`` (``doc/failures.md``, each checked against the old settings figure by figure). With the power-down mode the cuts of R29 followed. The clean-clone run of 2f6beab, with the same simulations as 010f05a, is over the budget of 120 CPU-minutes because every bench ran 1.04 to 1.73 times as long on this machine; it stays open in ``signoff/pending`` (``ci_cpu_budget``), and the assembled macro will add its wiring to every whole-circuit run, so this finding stays open.
-     - ``.ci/run`` on clean clones: 23e9cb7 79.3 CPU-minutes (14.2 min of wall time on 8 cores); with every block drawn 203; with the chopped mode 212.6 at 833dd84 and 190.6 at f89f876 (39.2 min); after the cuts 121.5 at 5b30a16 (21.9 min), 128.0 at 4c3ebe4 (21.5 min) and 109.5 at 6972c51 (18.9 min); with the power-down mode 130.3 at f3e3a28 (a failed run), then 110.3 at a46723a and 119.6 at 7fadb11 on half the cores, and 117.7 at 010f05a on three of the eight cores (47.2 min); 163.0 at 2f6beab (65.3 min, three at once) and 161.1 at cbc9819 (64.8 min), whose tables read the same figures, with the loop bench's tt run at 13.2 s of analysis alone on the idle machine after it against 9.95 s within it. Unchanged benches took 0.65 to 1.3 times as long from one of the last runs to the next, so the printed figure moves by up to about 15 % from run to run. On 2 cores, two simulations at once, the work needs about 60 to 70 min at the speed of 010f05a's run and about 90 min at that of 2f6beab's (estimates from the CPU time, not runs on two cores).
+     - ``.ci/run`` on clean clones: 23e9cb7 79.3 CPU-minutes (14.2 min of wall time on 8 cores); with every block drawn 203; with the chopped mode 212.6 at 833dd84 and 190.6 at f89f876 (39.2 min); after the cuts 121.5 at 5b30a16 (21.9 min), 128.0 at 4c3ebe4 (21.5 min) and 109.5 at 6972c51 (18.9 min); with the power-down mode 130.3 at f3e3a28 (a failed run), then 110.3 at a46723a and 119.6 at 7fadb11 on half the cores, and 117.7 at 010f05a on three of the eight cores (47.2 min); 163.0 at 2f6beab (65.3 min, three at once) and 161.1 at cbc9819 (64.8 min), whose tables read the same figures, with the loop bench's tt run at 13.2 s of analysis alone on the idle machine after it against 9.95 s within it. Unchanged benches took 0.65 to 1.3 times as long from one of the last runs to the next, so the printed figure moved by up to about 15 % from run to run until 010f05a, and by 38 % from 010f05a to 2f6beab. On 2 cores, two simulations at once, the work needs about 60 to 70 min at the speed of 010f05a's run and about 90 min at that of 2f6beab's (estimates from the CPU time, not runs on two cores).
    * - R21
      - Once the trim DAC is drawn, its divider fault (one output device instead of two) would stop reaching the simulation if the layout script drew a fixed list of devices.
      - minor

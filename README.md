@@ -89,7 +89,7 @@ The offset after calibration is the residual of the search. The search cell move
 
 Every row of the specification is measured and met, in the straight mode. `signoff/pending` holds three rows, which `make signoff`, and so `make test`, prints after the verdicts. One is the kit's LU.b check, which flags an N+ shape only when all of it lies beyond 20 um of a tie: with the tie strip left out it flags the chopper switches but still passes the load row's N+ at 22.6 um, and `make rules` stands in. The second is the standby current at two crossings outside CI, 0.148 and 0.181 uA at ff and 70 C against the 0.1 uA of pd_current, which the six corners of CI meet (0.023 uA at worst). The third is CI's CPU time, 163.0 and 161.1 CPU-minutes against the 120 of the budget in the runs of 2f6beab and cbc9819. `doc/crossings.md` has every bench at eight crossings of the supply, temperature and process ranges with every block drawn (`make crossings`, outside CI).
 
-CI's CPU time met the budget of 120 CPU-minutes with the power-down bench, the held offset's sixth corner and its faults in the run of 010f05a, and missed it in the last clean-clone run, of 2f6beab, with the same simulations (below). The cuts (`doc/failures.md`): the whole-circuit benches simulate the extractions without their 72 shorted dummies, which took a quarter off a `calibration` run; the DAC's divider fault runs in the DAC's own configuration; `crossed` runs on KLU; and `make test` runs three simulations at once on an 8-core machine, because eight at once made each run up to 1.5 times slower (a `chopped` run took 62 CPU-seconds with three at once and 87 to 110 s in a CI run with eight). The printed total did not fall as far as that suggests, and it moves with this machine's speed: clean-clone runs of the same simulations printed 110.3 (a46723a) and 119.6 CPU-minutes (7fadb11) with four at once, 117.7 (010f05a) with three, and 163.0 (2f6beab, 65.3 min of wall time, also three at once) and 161.1 (cbc9819, 64.8 min, with the same figures), whose `make test` also printed `signoff/pending` at its end. In that last run, whose tables read the figures given here, every bench took 1.04 to 1.73 times its CPU-seconds of 010f05a (`chopped` 1.43), and the loop bench's tt run took 13.2 s of analysis alone on the idle machine after it, against 9.95 s within it. The budget is missed there and stays open in `signoff/pending` (`ci_cpu_budget`); no bench was cut further. The trim bench's operating points are real ones at every corner: no configuration's log of this run has signoff's note of a transient fallback, which the old DC sweep had at tt and slow_mos_fast_passives. The held-offset search still solves each of its points from scratch, because ngspice starts every operating point and every sweep afresh; the ways tried to start from the last point are in `doc/failures.md`. On a 2-core machine the work runs two simulations at once; from the CPU time, an estimate not run on two cores, it needs about 60 to 70 min at the speed of 010f05a's run and about 90 min at that of 2f6beab's.
+CI's CPU time met the budget of 120 CPU-minutes with the power-down bench, the held offset's sixth corner and its faults in the run of 010f05a, and missed it in the last clean-clone run, of 2f6beab, with the same simulations (below). The cuts (`doc/failures.md`): the whole-circuit benches simulate the extractions without their 72 shorted dummies, which took a quarter off a `calibration` run; the DAC's divider fault runs in the DAC's own configuration; `crossed` runs on KLU; and `make test` runs three simulations at once on an 8-core machine, because eight at once made each run up to 1.5 times slower (a `chopped` run took 62 CPU-seconds with three at once and 87 to 110 s in a CI run with eight). The printed total did not fall as far as that suggests, and it moves with this machine's speed: clean-clone runs of the same simulations printed 110.3 (a46723a) and 119.6 CPU-minutes (7fadb11) with four at once, 117.7 (010f05a) with three, and 163.0 (2f6beab, 65.3 min of wall time, also three at once) and 161.1 (cbc9819, 64.8 min, with the same figures), whose `make test` also printed `signoff/pending` at its end. Both of the last two runs' tables read the figures given here. In the run of 2f6beab every bench took 1.04 to 1.73 times its CPU-seconds of 010f05a (`chopped` 1.43), and the loop bench's tt run took 13.2 s of analysis alone on the idle machine after it, against 9.95 s within it. The budget is missed in both and stays open in `signoff/pending` (`ci_cpu_budget`); no bench was cut further. The trim bench's operating points are real ones at every corner: no configuration's log of this run has signoff's note of a transient fallback, which the old DC sweep had at tt and slow_mos_fast_passives. The held-offset search still solves each of its points from scratch, because ngspice starts every operating point and every sweep afresh; the ways tried to start from the last point are in `doc/failures.md`. On a 2-core machine the work runs two simulations at once; from the CPU time, an estimate not run on two cores, it needs about 60 to 70 min at the speed of 010f05a's run and about 90 min at that of 2f6beab's.
 
 The table gives the CPU-seconds of each bench in the run at 010f05a from `python3 doc/cpu_table.py build/signoff --printed S`: ngspice's own CPU time of each run's analyses (each deck prints it with `rusage time`), and for the command benches the time from the start to the end of their run. The rest of what `.ci/run` printed went to the installs, the builds, the Python tests, `make rules`, the blocks' drawing and extraction, DRC, LVS and the netlists' loading.
 

@@ -217,4 +217,4 @@ In `make crossings`, one `calibration` sample at sf_hot (seed 4) stopped with "t
 
 ## CI at 2f6beab: 163.0 CPU-minutes for the same simulations
 
-The clean-clone run of 2f6beab, whose only change from the last landed code was a line of the datasheet, passed with every configuration at SIGNOFF PASS and its tables reading the figures of 010f05a, but printed 163.0 CPU-minutes (65.3 min of wall time, three simulations at once) against 117.7. Every bench took 1.04 to 1.73 times its CPU-seconds of 010f05a (`chopped` 2417 against 1693 s, `calibration` 1314 against 929, `offset_held` 711 against 447), and the loop bench's tt run took 13.2 s of analysis alone on the idle machine afterwards, against 9.95 s within the run, so the cause is the machine's speed that day and not the work. Not mended: no bench was cut further, and the miss stays open in `signoff/pending` (`ci_cpu_budget`) and under R20 of the design review.
+The clean-clone run of 2f6beab, whose only change from the last landed code was a line of the datasheet, passed with every configuration at SIGNOFF PASS and its tables reading the figures of 010f05a, but printed 163.0 CPU-minutes (65.3 min of wall time, three simulations at once) against 117.7. Every bench took 1.04 to 1.73 times its CPU-seconds of 010f05a (`chopped` 2417 against 1693 s, `calibration` 1314 against 929, `offset_held` 711 against 447), and the loop bench's tt run took 13.2 s of analysis alone on the idle machine afterwards, against 9.95 s within the run, which points to the machine's speed that day and not to the work. Not mended: no bench was cut further, and the miss stays open in `signoff/pending` (`ci_cpu_budget`) and under R20 of the design review.
